@@ -1,0 +1,41 @@
+# kradc build and runs
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/kradc.toml
+COSIM := build/cosim/kradc_cal_cosim.so
+RTL := rtl/kradc_cal_cosim.v rtl/kradc_cal.sv
+
+.PHONY: all cosim typ corners mc bridge1ns test check clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+# vlnggen names the library after its first .v argument
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp $(RTL) build/cosim/
+	cd build/cosim && ngspice vlnggen kradc_cal_cosim.v kradc_cal.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f $(COSIM)
+
+typ: cosim
+	$(SIGNOFF) sim $(CONFIG) adc --corner tt
+
+corners: cosim
+	for corner in tt ss_cold ss_hot ff_cold; do $(SIGNOFF) sim $(CONFIG) adc --corner $$corner || exit 1; done
+
+mc: cosim
+	$(SIGNOFF) sim $(CONFIG) adc --corner tt --samples 3
+
+bridge1ns: cosim
+	$(SIGNOFF) sim $(CONFIG) adc --corner tt --at tbridge=1n
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+check: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+kradc whole converter, calibration then a 32-sample sine
+
+.include $ROOT/cells/kradc_mdac1.spice
+.include $ROOT/cells/kradc_mdac.spice
+.include $ROOT/cells/kradc_subadc.spice
+.include $ROOT/cells/kradc_flash.spice
+.include $ROOT/cells/kradc.spice
+
+.param tbridge=10p
+.param period=25n
+.param hold=12
+.param release={50n + hold*period + 18n}
+.param tstop={release + 93*period}
+
+* supply ramp through the package and grid resistance
+Vsup vsrc 0 PWL(0 0 50n {vdd})
+Rsup vsrc vdda 0.5
+
+* references and bias from the bench, outside the measured supply
+Vrp rp 0 0.8
+Rrp rp vrefp 10
+Vrn rn 0 0.4
+Rrn rn vrefn 10
+Vcm cm 0 0.6
+Rcm cm vcm 10
+Vbs vbs 0 {vdd}
+Ibias vbs ibias 20u
+
+* clock and reset, 50 ps edges through 50 ohm
+Vclk ck 0 PULSE(0 {vdd} 60n 50p 50p 12.45n {period})
+Rclk ck clk 50
+Vrst rs 0 PWL(0 0 {release} 0 {release+100p} {vdd})
+Rrst rs rst_n 50
+
+* -1 dBFS at 18.75 MHz, 15 cycles in 32 samples, 50 ohm and pad capacitance a side
+Vip ip 0 SIN(0.6 0.17825 18.75meg 0 0 0)
+Rip ip inp 50
+Cip inp 0 0.5p
+Vin in 0 SIN(0.6 -0.17825 18.75meg 0 0 0)
+Rin in inn 50
+Cin inn 0 0.5p
+
+XADC vdda 0 inp inn vrefp vrefn vcm ibias clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 cal_done kradc
+
+* logic output loads
+Cd0 dout0 0 10f
+Cd1 dout1 0 10f
+Cd2 dout2 0 10f
+Cd3 dout3 0 10f
+Cd4 dout4 0 10f
+Cd5 dout5 0 10f
+Cd6 dout6 0 10f
+Cd7 dout7 0 10f
+Cdn cal_done 0 10f
+
+* a whole-converter run is held to 0.2 ns steps and reltol 1e-3 to fit its time (the residue error
+* this allows is about 0.05 LSB)
+.option reltol=1e-3
+.tran 0.2n {tstop}
+
+.control
+set num_threads=1
+save v(vdda) i(vsup) v(rst_n) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+run
+rusage time tranpoints traniter
+let idd = -i(vsup)
+wrdata adc.dat v(vdda) idd v(rst_n) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.endc
+.end

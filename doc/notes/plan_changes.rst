@@ -1,0 +1,36 @@
+Changes to the block plan
+=========================
+
+The blocks follow the plan's table, with these changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Change
+     - Reason
+   * - kradc_clkgen
+     - Ports ``VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 DCLK``: P2E and CK1 added.
+     - Stage 2 samples with bottom-plate timing as stage 1 does, so it needs P2E. CK1 is the stage-1
+       comparator clock, advanced by the comparator's aperture delay.
+   * - kradc_calmux
+     - Ports ``VDD VSS T3 T5 T7 T9 T11 T13 OUTP1..4 OUTN1..4 SEL1..6 CALEN P1 P2 RUN``.
+     - The six calibration thresholds use only six taps, each side taking the mirror tap of the other. The
+       phase latches for SEL and CALEN are inside the cell, and RUN (the latched CALEN inverted) enables
+       the input switches.
+   * - kradc_daclogic
+     - Ports ``VDD VSS T1..6 TB1..6 F1..6 FEN PS PA PAB`` and the drive outputs ``SP SPB SN SNB SZ SZB``
+       for each of the three DAC caps.
+     - The comparator complements tell a cleared comparator from a decision, so no reference switch
+       closes early. The reference switches need both polarities.
+   * - kradc_dacdrive (new)
+     - The back-end stages' DAC drive, the same as kradc_daclogic without the force latches and mux.
+     - The force path is needed in stage 1 only, and dropping it from stages 2 and 3 removes about 480
+       transistors from the whole-converter run (see run_time.rst).
+   * - kradc_sw (new)
+     - A transmission gate of long, low-threshold devices, ports ``A B ON ONB VDD VSS``.
+     - One switch cell serves every mid-rail node (flip, back-end inputs, zero level, top plate, reset).
+   * - kradc_ota
+     - One cell for all three stages.
+     - Stages 2 and 3 could use smaller OTAs. The same cell keeps the first cut simple, at about 0.4 mW
+       more than the plan's budget for them.
