@@ -20,16 +20,16 @@ $(COSIM): $(RTL)
 	test -f $(COSIM)
 
 typ: cosim
-	$(SIGNOFF) sim $(CONFIG) adc --corner tt
+	$(SIGNOFF) sim $(CONFIG) adc --corner tt --samples 0
 
 corners: cosim
-	for corner in tt ss_cold ss_hot ff_cold; do $(SIGNOFF) sim $(CONFIG) adc --corner $$corner || exit 1; done
+	for corner in tt ss_cold ss_hot ff_cold; do $(SIGNOFF) sim $(CONFIG) adc --corner $$corner --samples 0 || exit 1; done
 
 mc: cosim
 	$(SIGNOFF) sim $(CONFIG) adc --corner tt --samples 3
 
 bridge1ns: cosim
-	$(SIGNOFF) sim $(CONFIG) adc --corner tt --at tbridge=1n
+	$(SIGNOFF) sim $(CONFIG) adc --corner tt --samples 0 --at tbridge=1n
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

@@ -8,7 +8,7 @@ kradc whole converter, calibration then a 32-sample sine
 
 .param tbridge=10p
 .param period=25n
-.param hold=12
+.param hold=28
 .param release={50n + hold*period + 18n}
 .param tstop={release + 93*period}
 

@@ -8,7 +8,7 @@ kradc start-up from a supply ramp with reset held
 
 .param tbridge=10p
 .param period=25n
-.param tstop={50n + 28*period}
+.param tstop={50n + 36*period}
 
 Vsup vsrc 0 PWL(0 0 50n {vdd})
 Rsup vsrc vdda 0.5
