@@ -53,10 +53,10 @@ Cd6 dout6 0 10f
 Cd7 dout7 0 10f
 Cdn cal_done 0 10f
 
-* a whole-converter run is held to 0.2 ns steps and reltol 1e-3 to fit its time (the residue error
-* this allows is about 0.05 LSB)
-.option reltol=1e-3
-.tran 0.2n {tstop}
+* a whole-converter run is held to 0.5 ns steps and reltol 2e-3 to fit its time (the residue error
+* this allows is about 0.1 LSB)
+.option reltol=2e-3
+.tran 0.5n {tstop}
 
 .control
 set num_threads=1

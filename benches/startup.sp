@@ -8,7 +8,7 @@ kradc start-up from a supply ramp with reset held
 
 .param tbridge=10p
 .param period=25n
-.param tstop={50n + 36*period}
+.param tstop={50n + 32*period}
 
 Vsup vsrc 0 PWL(0 0 50n {vdd})
 Rsup vsrc vdda 0.5
@@ -37,10 +37,10 @@ Cin inn 0 0.5p
 
 XADC vdda 0 inp inn vrefp vrefn vcm ibias clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 cal_done kradc
 
-* a whole-converter run is held to 0.2 ns steps and reltol 1e-3 to fit its time (the residue error
-* this allows is about 0.05 LSB)
-.option reltol=1e-3
-.tran 0.2n {tstop}
+* a whole-converter run is held to 0.5 ns steps and reltol 2e-3 to fit its time (the residue error
+* this allows is about 0.1 LSB)
+.option reltol=2e-3
+.tran 0.5n {tstop}
 
 .control
 set num_threads=1

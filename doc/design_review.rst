@@ -61,14 +61,17 @@ or says plainly that it is not built yet.
      - Calibration could start while the common-mode loops were still settling.
      - minor
      - RST_N is held for the reset hold time (worst measured start-up plus 4 clocks, at most 32).
-     - startup_clocks on the whole macro, cal_clocks.
+     - startup_clocks on the whole macro (worst 24 clocks, at ss_cold and ss_hot), so the adc bench holds
+       reset for 28 clocks; cal_clocks (56).
    * - R8
      - A whole-converter run of 140 clocks took 20 to 30 minutes on one thread, over the default time-out,
        and CI did not fit its aim.
      - serious
      - Run time measured first on a short stage-1 run, the adc run cut to about 100 clocks with an
        explicit time-out, faults aimed at short benches.
-     - adc bench run time in doc/notes/run_time.rst, CI log.
+     - Run time measured in doc/notes/run_time.rst: 38 us per device and timepoint, five times the
+       plan's figure, so an adc run takes about 50 minutes and CI over an hour. Still open against the
+       30-minute aim.
    * - R9
      - 600 MHz GBW at tt fell to a 96 MHz loop crossover at ss_hot, so 0.1% settling needed 11.6 ns.
      - serious

@@ -28,4 +28,12 @@ removed about 480 devices from the macro. The adc and startup benches run at rel
 largest step; reltol 1e-3 allows about 0.6 mV at a stage-1 output, 0.05 LSB at the input. The settle,
 gain and loop benches keep reltol 1e-4, because they resolve 0.1% of a step.
 
-ADC_RUN_TIME
+The whole macro has 1646 MOS devices. Its adc run at ss_hot, with a 12-clock reset hold and eight other
+runs on the same eight cores, took 3035 s of analysis for 108 clocks: 52632 timepoints (about 490 a
+clock, more than stage 1 alone because every stage and the logic bridges add edges), 188019 iterations, and
+35 us per device and timepoint. With the 28-clock hold that the measured start-up asks for, an adc run
+is about 125 clocks. The run at ss_cold took over 80 minutes even with the 12-clock hold, so the adc and
+startup benches were moved to a 0.5 ns largest step and reltol 2e-3. On a 150 ns run of the macro at tt,
+reltol 2e-3 alone took the time from 112 s to 88 s and the 0.5 ns step alone to 105 s; the two together
+were not timed apart from CI. reltol 2e-3 allows about 1.2 mV at a node, 0.1 LSB at the input. The adc bench's time-out is 110 minutes, and a whole CI run, with seven adc runs beside
+the start-up and settling benches on eight cores, takes over an hour against the 30-minute aim.
