@@ -127,7 +127,7 @@ save vdd p1 in0 in1 in2 in3 in4
 + x4.xb.gate x4.xb.top x4.xb.bot x4.xb.ctrl x4.xb.mid x4.xb.on x4.xb.onb x4.xb.onbd
 tran 10p 77n
 
-* define helpers
+* define min and max functions
 define larger(x, y) (x+y+abs(x-y))/2
 define smaller(x, y) (x+y-abs(x-y))/2
 define peak(x, y) vecmax(abs(x-y))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by working concrete cases through it at the worst corner.
+Before any circuit existed, concrete cases were worked through the plan at the worst corner.
 Each fault below was shown with numbers, and the plan was changed. No limit was eased; the OTA gain row
 was widened to the whole back-end range. The last column names the test or run that covers each fault,
 or says plainly that it is not built yet.

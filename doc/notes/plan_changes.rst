@@ -28,9 +28,12 @@ The blocks follow the plan's table, with these changes.
      - The force path is needed in stage 1 only, and dropping it from stages 2 and 3 removes about 480
        transistors from the whole-converter run (see run_time.rst).
    * - kradc_sw (new)
-     - A transmission gate of long, low-threshold devices, ports ``A B ON ONB VDD VSS``.
+     - A transmission gate of long, low-threshold devices, ports ``A B ON ONB VDD VSS`` and a ``size``
+       parameter that scales both devices.
      - One switch cell serves every mid-rail node (flip, back-end inputs, zero level, top plate, reset).
+       The back-end input and reset switches are a quarter size and the top-plate switches half size,
+       to take load off the residue and summing nodes.
    * - kradc_ota
      - One cell for all three stages.
-     - Stages 2 and 3 could use smaller OTAs. The same cell keeps the first cut simple, at about 0.4 mW
-       more than the plan's budget for them.
+     - Stages 2 and 3 could use smaller OTAs. The same cell keeps the first cut simple, and each draws
+       0.23 mW at tt (gain bench), inside the plan's budget for the three.
