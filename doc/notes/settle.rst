@@ -15,7 +15,8 @@ full-scale step within 11 ns of the start of p2. The first cut misses it at ever
      - 11.74 at tt, 11.32 at ss_cold, 11.35 at ss_hot, 12.02 at ff_cold
    * - 2
      - Back-end input switches at a quarter size and top-plate switches at half size
-     - 11.81 at tt (full-scale step 11.31, 1 mV overdrive 11.81)
+     - 11.81 at tt (full-scale step 11.31, 1 mV overdrive 11.81), 11.38 at ss_cold, 11.29 at ss_hot,
+       11.92 at ff_cold
 
 The residue settles as a single pole with a time constant of about 2.3 ns at tt, where the loop bench
 gives a 110 MHz crossover (1.45 ns). The difference is load that the loop bench does not carry: the six

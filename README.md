@@ -43,7 +43,7 @@ where a row says otherwise; `signoff run signoff/kradc.toml` in CI repeats them 
 | residual_mismatch_lsb: three mismatch draws at tt | 0.5 LSB rms | 1.24 and 1.29 (unmet; the third draw had not finished) | | | | adc, `--samples 3` |
 | cal_clocks: reset release to CAL_DONE | 64 clocks | 56 | not finished | 56 | 56 | adc |
 | power_mw: VDD power while converting | 4 mW | 1.18 | | | | adc |
-| settle_ns: stage-1 residue to 0.1% | 11 ns | 11.81 (unmet) | 11.32 (unmet) | 11.35 (unmet) | 12.02 (unmet) | settle |
+| settle_ns: stage-1 residue to 0.1% | 11 ns | 11.81 (unmet) | 11.38 (unmet) | 11.29 (unmet) | 11.92 (unmet) | settle |
 | offset_sigma_mv: stage-1 comparator, 40 draws | 12 mV | 6.06 | | | | offset, `--samples 40` |
 | ota_gain_db: least gain over +-0.4 V | 40 dB | 47.6 | 49.3 | 43.6 | 50.8 | gain |
 | dm_phase_margin_deg | 60 deg | 89.0 | 78.5 | 89.9 | 87.9 | loop |
@@ -53,9 +53,8 @@ where a row says otherwise; `signoff run signoff/kradc.toml` in CI repeats them 
 The adc figures at tt come from runs with the 28-clock reset hold, a 0.2 ns largest step and reltol
 1e-3; those at ss_hot and ff_cold from runs with a 12-clock hold. The run at ss_cold had not finished when
 these figures were written. The adc bench now runs with a 0.5 ns step and reltol 2e-3
-(doc/notes/run_time.rst), and CI's `signoff run` gives its figures at every corner. The settle figures at ss_cold, ss_hot and ff_cold come from the circuit before the
-back-end input switches were cut to a quarter size (doc/notes/settle.rst), and the startup figures from a
-28-clock run of the startup bench, which now runs 36 clocks. The model rows (sndr_db, model_gap_lsb) and
+(doc/notes/run_time.rst), and CI's `signoff run` gives its figures at every corner. The settle figures at ss_cold, ss_hot and ff_cold, and the startup figures, come from the clean-clone
+`.ci/run` of this commit's circuits (startup bench of 32 clocks at a 0.5 ns step). The model rows (sndr_db, model_gap_lsb) and
 the logic bench and flow rows are not built yet.
 
 After reset release the macro calibrates in 56 clocks. Hold RST_N low for at least 28 clocks after the
