@@ -3,7 +3,7 @@ Converter error after calibration
 
 The first whole-converter runs calibrate in 56 clocks at every corner run so far, but the 32-sample sine
 misses the convert and residual rows: 2.56 LSB peak and 1.22 LSB rms at tt (adc bench, 28-clock hold),
-1.77 and 0.82 at ss_hot, 2.97 and 1.58 at ff_cold (12-clock hold). The same codes come out with 1 ns
+1.80 and 0.87 at ss_hot, 2.97 and 1.58 at ff_cold, and 7.17 and 2.61 at ss_cold (clean-clone CI run). The same codes come out with 1 ns
 bridge delays, so the logic timing is not the cause.
 
 What was seen: at ss_hot the largest errors (about 1.5 LSB) fall near the stage-1 thresholds, and the fitted

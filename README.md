@@ -38,10 +38,10 @@ where a row says otherwise; `signoff run signoff/kradc.toml` in CI repeats them 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| convert_typ, convert: peak error of the 32-sample sine | 2 LSB | 2.56 (unmet) | not finished | 1.77 | 2.97 (unmet) | adc |
-| residual_lsb: sine-fit residual | 0.5 LSB rms | 1.22 (unmet) | not finished | 0.82 (unmet) | 1.58 (unmet) | adc |
-| residual_mismatch_lsb: three mismatch draws at tt | 0.5 LSB rms | 1.24 and 1.29 (unmet; the third draw had not finished) | | | | adc, `--samples 3` |
-| cal_clocks: reset release to CAL_DONE | 64 clocks | 56 | not finished | 56 | 56 | adc |
+| convert_typ, convert: peak error of the 32-sample sine | 2 LSB | 2.56 (unmet) | 7.17 (unmet) | 1.80 | 2.97 (unmet) | adc |
+| residual_lsb: sine-fit residual | 0.5 LSB rms | 1.22 (unmet) | 2.61 (unmet) | 0.87 (unmet) | 1.58 (unmet) | adc |
+| residual_mismatch_lsb: three mismatch draws at tt | 0.5 LSB rms | 1.24 to 1.32 (unmet) | | | | adc, `--samples 3` |
+| cal_clocks: reset release to CAL_DONE | 64 clocks | 56 | 56 | 56 | 56 | adc |
 | power_mw: VDD power while converting | 4 mW | 1.18 | | | | adc |
 | settle_ns: stage-1 residue to 0.1% | 11 ns | 11.81 (unmet) | 11.38 (unmet) | 11.29 (unmet) | 11.92 (unmet) | settle |
 | offset_sigma_mv: stage-1 comparator, 40 draws | 12 mV | 6.06 | | | | offset, `--samples 40` |
@@ -50,11 +50,9 @@ where a row says otherwise; `signoff run signoff/kradc.toml` in CI repeats them 
 | cm_phase_margin_deg | 45 deg | 110.0 | 111.6 | 112.1 | 107.9 | loop |
 | startup_clocks: OTA common modes within 5 mV, bootstrap caps within 1% | 32 clocks | 19 | 24 | 24 | 16 | startup |
 
-The adc figures at tt come from runs with the 28-clock reset hold, a 0.2 ns largest step and reltol
-1e-3; those at ss_hot and ff_cold from runs with a 12-clock hold. The run at ss_cold had not finished when
-these figures were written. The adc bench now runs with a 0.5 ns step and reltol 2e-3
-(doc/notes/run_time.rst), and CI's `signoff run` gives its figures at every corner. The settle figures at ss_cold, ss_hot and ff_cold, and the startup figures, come from the clean-clone
-`.ci/run` of this commit's circuits (startup bench of 32 clocks at a 0.5 ns step). The model rows (sndr_db, model_gap_lsb) and
+The adc figures come from the clean-clone `.ci/run` of this commit's circuits (`signoff run
+signoff/kradc.toml`, 28-clock reset hold, 0.5 ns step, reltol 2e-3). At tt they equal those of the earlier
+runs at a 0.2 ns step and reltol 1e-3 (doc/notes/bridge_delay.rst). The settle and startup figures come from the same CI run. The model rows (sndr_db, model_gap_lsb) and
 the logic bench and flow rows are not built yet.
 
 After reset release the macro calibrates in 56 clocks. Hold RST_N low for at least 28 clocks after the
