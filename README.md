@@ -52,7 +52,7 @@ where a row says otherwise; `signoff run signoff/kradc.toml` in CI repeats them 
 
 The adc figures come from the clean-clone `.ci/run` of this commit's circuits (`signoff run
 signoff/kradc.toml`, 28-clock reset hold, 0.5 ns step, reltol 2e-3). At tt they equal those of the earlier
-runs at a 0.2 ns step and reltol 1e-3 (doc/notes/bridge_delay.rst). The settle and startup figures come from the same CI run. The model rows (sndr_db, model_gap_lsb) and
+runs at a 0.2 ns step and reltol 1e-3 in peak error, residual and cal_clocks, and power differs by 0.001 mW (doc/notes/bridge_delay.rst). The settle and startup figures come from the same CI run. The model rows (sndr_db, model_gap_lsb) and
 the logic bench and flow rows are not built yet.
 
 After reset release the macro calibrates in 56 clocks. Hold RST_N low for at least 28 clocks after the
