@@ -23,8 +23,10 @@ Vrn rn 0 0.4
 Rrn rn vrefn 10
 Vcm cm 0 0.6
 Rcm cm vcm 10
-Vbs vbs 0 {vdd}
-Ibias vbs ibias 20u
+
+* bias current from a mirror on the ramped supply
+Vbs vbs 0 PWL(0 0 50n {vdd})
+.include $ROOT/benches/bias_source.inc
 
 * clock and reset, 50 ps edges through 50 ohm
 Vclk ck 0 PULSE(0 {vdd} 60n 50p 50p 12.45n {period})
@@ -61,9 +63,21 @@ Cdn cal_done 0 10f
 .control
 set num_threads=1
 save v(vdda) i(vsup) v(rst_n) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(xadc.p1) v(xadc.p1e) v(xadc.p2) v(xadc.p2e) v(xadc.calen) v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n)
++ v(xadc.r3p) v(xadc.r3n) v(xadc.a1q1) v(xadc.a1q2) v(xadc.a1q3) v(xadc.a1q4) v(xadc.a1q5) v(xadc.a1q6)
++ v(xadc.a2q1) v(xadc.a2q2) v(xadc.a2q3) v(xadc.a2q4) v(xadc.a2q5) v(xadc.a2q6) v(xadc.a3q1) v(xadc.a3q2)
++ v(xadc.a3q3) v(xadc.a3q4) v(xadc.a3q5) v(xadc.a3q6) v(xadc.a4q1) v(xadc.a4q2) v(xadc.a4q3) v(xadc.a4q4)
++ v(xadc.a4q5) v(xadc.a4q6) v(xadc.a4q7)
 run
 rusage time tranpoints traniter
 let idd = -i(vsup)
 wrdata adc.dat v(vdda) idd v(rst_n) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+
+* phases, residues and stage codes for the common-mode figures and the stage decoder
+wrdata adc_stage.dat v(xadc.p1) v(xadc.p1e) v(xadc.p2) v(xadc.p2e) v(xadc.calen) v(xadc.r1p) v(xadc.r1n)
++ v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n) v(xadc.a1q1) v(xadc.a1q2) v(xadc.a1q3) v(xadc.a1q4)
++ v(xadc.a1q5) v(xadc.a1q6) v(xadc.a2q1) v(xadc.a2q2) v(xadc.a2q3) v(xadc.a2q4) v(xadc.a2q5) v(xadc.a2q6)
++ v(xadc.a3q1) v(xadc.a3q2) v(xadc.a3q3) v(xadc.a3q4) v(xadc.a3q5) v(xadc.a3q6) v(xadc.a4q1) v(xadc.a4q2)
++ v(xadc.a4q3) v(xadc.a4q4) v(xadc.a4q5) v(xadc.a4q6) v(xadc.a4q7)
 .endc
 .end

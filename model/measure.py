@@ -37,6 +37,11 @@ def rising_edges(time, signal, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_edges(time, signal, level):
+    """Times at which signal first crosses level downwards, linearly interpolated."""
+    return rising_edges(time, -np.asarray(signal), -level)
+
+
 def sample(time, signal, at):
     at = np.atleast_1d(at)
     if np.any(at < time[0]) or np.any(at > time[-1]):
@@ -44,11 +49,28 @@ def sample(time, signal, at):
     return np.interp(at, time, signal)
 
 
-def decode(bits, level):
+def logic_levels(values, supply, name="a bit"):
+    """Logic values of samples of a digital node, refusing any between 20% and 80% of the supply."""
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds values that are not numbers")
+    middle = np.nonzero((values > 0.2 * supply) & (values < 0.8 * supply))[0]
+    if len(middle):
+        raise MeasureError(f"{name} is at {values[middle[0]]:.3f} V, between 20% and 80% of the "
+                           f"{supply:.3f} V supply, at sample {middle[0]}")
+    return values > 0.5 * supply
+
+
+def decode(bits, supply):
     """Unsigned code from bit waveforms sampled at the same instants, LSB first."""
-    code = np.zeros(len(bits[0]), dtype=int)
+    if len(bits) == 0:
+        raise MeasureError("no bits to decode")
+    lengths = {len(values) for values in bits}
+    if len(lengths) != 1:
+        raise MeasureError(f"bit lists of unequal length ({sorted(lengths)}) cannot form codes")
+    code = np.zeros(lengths.pop(), dtype=int)
     for weight, values in enumerate(bits):
-        code += (np.asarray(values) > level).astype(int) << weight
+        code += logic_levels(values, supply, f"bit {weight}").astype(int) << weight
     return code
 
 
@@ -56,6 +78,8 @@ def sine_fit(codes, cycles):
     """Least-squares sine at a known coherent frequency: returns (amplitude, offset, residual)."""
     codes = np.asarray(codes, dtype=float)
     count = len(codes)
+    if not np.all(np.isfinite(codes)):
+        raise MeasureError("the record holds codes that are not numbers")
     if count < 8:
         raise MeasureError(f"{count} samples are too few for a sine fit")
     if not 0 < cycles < count / 2:
@@ -73,6 +97,17 @@ def fit_errors(codes, cycles):
     return float(np.max(np.abs(residual))), float(np.sqrt(np.mean(residual ** 2)))
 
 
+def check_record(codes, cycles, due, span):
+    """Sine fit of a record that must spread over span codes and reach half of the due amplitude."""
+    amplitude, offset, residual = sine_fit(codes, cycles)
+    spread = float(np.max(codes) - np.min(codes))
+    if spread < span:
+        raise MeasureError(f"the codes span {spread:.0f}, less than the {span:.0f} a live record needs")
+    if amplitude < due / 2:
+        raise MeasureError(f"fitted amplitude {amplitude:.2f} LSB is under half of the {due:.2f} LSB due")
+    return amplitude, offset, residual
+
+
 def clocks_between(start, end, period):
     """Whole clock periods from start to end, counting a started period."""
     if end < start:
@@ -84,6 +119,9 @@ def mean_power(time, volts, amps, start, end):
     """Mean power drawn from a supply between two instants (amps flowing into the circuit)."""
     if end <= start:
         raise MeasureError("empty power window")
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"power window {start:.4g} to {end:.4g} s lies outside the data "
+                           f"({time[0]:.4g} to {time[-1]:.4g} s)")
     grid = np.linspace(start, end, 20001)
     power = np.interp(grid, time, volts) * np.interp(grid, time, amps)
     area = np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2
@@ -138,6 +176,39 @@ def first_after(instants, after):
     if not later:
         raise MeasureError(f"no edge after {after:.4g} s")
     return later[0]
+
+
+def common_mode_error(time, plus, minus, instants, level):
+    """Largest distance of the common mode of two nodes from level at the given instants."""
+    if len(instants) == 0:
+        raise MeasureError("no instants to judge the common mode at")
+    common = (sample(time, plus, instants) + sample(time, minus, instants)) / 2
+    return float(np.max(np.abs(common - level)))
+
+
+def behind_vtime(path, after):
+    """Simulated times of every 'XSPICE time is behind vtime' in an ngspice log at or after after."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    late = []
+    for index, line in enumerate(lines):
+        if "XSPICE time is behind vtime" not in line:
+            continue
+        # the simulated time follows on its own line
+        fields = [following.split() for following in lines[index + 1:index + 3]]
+        times = [pair[1] for pair in fields if len(pair) == 2 and pair[0] == "XSPICE"]
+        try:
+            instant = float(times[0])
+            if not np.isfinite(instant):
+                raise ValueError
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: line {index + 1} reports a rejected step at a time that can't "
+                               "be read") from None
+        if instant >= after:
+            late.append(instant)
+    return late
 
 
 def run_post(main, name):
