@@ -57,11 +57,16 @@ Cdn cal_done 0 10f
 
 * a whole-converter run is held to 0.5 ns steps and reltol 2e-3 to fit its time (the residue error
 * this allows is about 0.1 LSB)
-.option reltol=2e-3
+* The 1 Tohm shunt on every node keeps the first matrix ordering sparse when the run starts from a
+* dead supply at -40 C, which otherwise made each factorisation 14 times dearer (run_time.rst).
+.option reltol=2e-3 rshunt=1e12
 .tran 0.5n {tstop}
 
 .control
 set num_threads=1
+
+* keep ngspice's usual truncation-error tolerance, which the d_cosim instance would cut to 1
+set xtrtol=7
 save v(vdda) i(vsup) v(rst_n) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(xadc.p1) v(xadc.p1e) v(xadc.p2) v(xadc.p2e) v(xadc.calen) v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n)
 + v(xadc.r3p) v(xadc.r3n) v(xadc.a1q1) v(xadc.a1q2) v(xadc.a1q3) v(xadc.a1q4) v(xadc.a1q5) v(xadc.a1q6)

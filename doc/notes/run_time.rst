@@ -37,3 +37,30 @@ startup benches were moved to a 0.5 ns largest step and reltol 2e-3. On a 150 ns
 reltol 2e-3 alone took the time from 112 s to 88 s and the 0.5 ns step alone to 105 s; the two together
 were not timed apart from CI. reltol 2e-3 allows about 1.2 mV at a node, 0.1 LSB at the input. The adc bench's time-out is 110 minutes, and a whole CI run, with seven adc runs beside
 the start-up and settling benches on eight cores, takes over an hour against the 30-minute aim.
+
+Why ss_cold cost twice as much
+------------------------------
+
+The first 120 ns of the adc deck (supply ramp and two clocks, SPARSE solver, ``rusage all``) were run at
+tt and at ss_cold on the same cells. The timepoints and iterations were within 12% of each other, but the
+matrix factorisation took 126 s at ss_cold against 8.7 s at tt, and the device load 73 s against 55 s.
+A run with the processor set to flush subnormal numbers to zero took exactly as long, so it is not
+arithmetic on tiny numbers. SPARSE orders the matrix once, at the first time point, where the supply is
+still at zero. At -40 C every device is then off by many decades, most diagonal entries fail the pivot
+threshold, and the ordering that is chosen there fills the factors for the rest of the run.
+
+The whole-converter decks therefore set ``rshunt=1e12``, a 1 Tohm resistor from every node to ground. It
+draws at most 1.3 pA from a node, far below the junction leakage, and gives every diagonal a floor, so the
+first ordering stays sparse. The same 120 ns at ss_cold then took 78 s with 11 s of factorisation. KLU
+orders by structure and would avoid the problem too, but it stopped with 'timestep too small' during the
+supply ramp at ss_cold, with and without the shunt.
+
+Truncation-error tolerance
+--------------------------
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE instance, and the d_cosim
+logic is one. That halves the time step everywhere, also in the analog blocks that the logic never
+touches. The whole-converter decks set ``xtrtol=7``, which keeps ngspice's usual tolerance. On the first
+300 ns of the adc deck at tt it cut the timepoints from 3607 to 1701 and the run time from 377 s to 222 s.
+The stage-1 residues at the stage-2 sampling instants of the same run moved by at most 0.7 mV once the
+start-up had settled (0.06 LSB at the input).

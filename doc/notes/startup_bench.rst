@@ -1,0 +1,50 @@
+Start-up bench
+==============
+
+The startup bench ramps the supply of the whole macro in 50 ns, with RST_N held low, a quiet mid-scale
+input and the clock running from 60 ns. IBIAS comes from the bench mirror in benches/bias_source.inc on
+the same ramp, through a 0 V source that senses the current delivered into the IBIAS pin. startup_clocks
+is the clock count after the end of the ramp from which every level below stays inside its band to the
+end of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Sampled at
+     - Band
+   * - stage-1 and stage-3 output common mode
+     - the fall of P2E, where stage 2 samples and the flash latches
+     - 5 mV from VCM
+   * - stage-2 output common mode
+     - the fall of P1E, where stage 3 samples
+     - 5 mV from VCM
+   * - each stage-1 bootstrap capacitor (top less bottom plate)
+     - the fall of P2E, at the end of its recharge
+     - 1% of its settled charge
+   * - bias current into IBIAS
+     - the mean over each clock period
+     - 1% of its settled value
+
+Measurement
+-----------
+
+The first bench ran exactly the 32 clocks of the limit and judged each common mode against its own last
+sample, with no look at VCM or at the bias. A common mode stuck at a wrong level, or a bias at zero
+current, read as settled within a clock or two, and a drift with a 30-clock time constant read as settled
+at 16 clocks while 11.7 mV away.
+
+The run now lasts 48 clocks. Each common mode is judged against VCM at the macro's pin. The settled value
+of a charge or a current is the mean of the last 8 clocks, and the run fails when it differs from the mean
+of the 8 clocks before by more than a tenth of the band, or lies outside its running range (18 to 22 uA
+for the bias current, 0.8 to 1.1 times the supply for a bootstrap capacitor). A level must stay inside its
+band for the last 8 clocks at least, and the record must reach 44 clocks after the ramp. The tests in
+tests/test_benches.py show that a flat common mode 100 mV off VCM, a 30-clock drift, a bias at zero
+current and a short record all fail, and that a clean settle reads its clock.
+
+Run time
+--------
+
+The 48-clock run of the whole macro did not finish within the bench's 45-minute limit at tt
+(``signoff sim signoff/kradc.toml startup --corner tt``, beside five other simulations on eight cores),
+and the 32-clock run of the first bench came near that limit in CI. The bench needs about 90 minutes.
