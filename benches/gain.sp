@@ -1,144 +1,179 @@
 kradc OTA gain across the residue swing
 
-* supplies, references and bias current
-Vdd   vdd  0 {vdd}
-Vddb  vddb 0 {vdd}
-Vcm   vcm  0 0.6
-Ibias vddb ibias 20u
+.include $ROOT/cells/kradc_subadc.spice
 
-* clocks, 40 MHz, 12.1 ns phases with 0.4 ns gaps, 100 ps edges through 50 ohm
-* Each period starts in P1, so the operating point has every sampling switch closed.
-Vp1   p1s   0 PULSE({vdd} 0 12.0n 0.1n 0.1n 12.8n 25n)
-Vp1b  p1bs  0 PULSE(0 {vdd} 12.0n 0.1n 0.1n 12.8n 25n)
-Vp1e  p1es  0 PULSE({vdd} 0 11.8n 0.1n 0.1n 13.0n 25n)
-Vp1eb p1ebs 0 PULSE(0 {vdd} 11.8n 0.1n 0.1n 13.0n 25n)
-Vp2   p2s   0 PULSE(0 {vdd} 12.4n 0.1n 0.1n 12.0n 25n)
-Vp2b  p2bs  0 PULSE({vdd} 0 12.4n 0.1n 0.1n 12.0n 25n)
-Rp1   p1s   p1   50
-Rp1b  p1bs  p1b  50
-Rp1e  p1es  p1e  50
-Rp1eb p1ebs p1eb 50
-Rp2   p2s   p2   50
-Rp2b  p2bs  p2b  50
+* supply ramp, with the bench bias mirror on the same ramp
+* The stage-1 OTA has a supply of its own, so that its current can be read apart.
+Vdd  vdd  0 PWL(0 0 50n {vdd})
+Vdda vdda 0 PWL(0 0 50n {vdd})
+Vbs  vbs  0 PWL(0 0 50n {vdd})
+.include $ROOT/benches/bias_source.inc
 
-* input staircase, 17 levels over 0.209 V differential, one a conversion after six at the first
-* level, so the residue spans 0.4 V either side
-Vinp inps 0 PWL(
-+ 0 0.547750 18.0n 0.547750 18.1n 0.547750 43.0n 0.547750 43.1n 0.547750
-+ 68.0n 0.547750 68.1n 0.547750 93.0n 0.547750 93.1n 0.547750 118.0n 0.547750 118.1n 0.547750
-+ 143.0n 0.547750 143.1n 0.547750 168.0n 0.547750 168.1n 0.554281 193.0n 0.554281 193.1n 0.560812
-+ 218.0n 0.560812 218.1n 0.567344 243.0n 0.567344 243.1n 0.573875 268.0n 0.573875 268.1n 0.580406
-+ 293.0n 0.580406 293.1n 0.586938 318.0n 0.586938 318.1n 0.593469 343.0n 0.593469 343.1n 0.600000
-+ 368.0n 0.600000 368.1n 0.606531 393.0n 0.606531 393.1n 0.613062 418.0n 0.613062 418.1n 0.619594
-+ 443.0n 0.619594 443.1n 0.626125 468.0n 0.626125 468.1n 0.632656 493.0n 0.632656 493.1n 0.639188
-+ 518.0n 0.639188 518.1n 0.645719 543.0n 0.645719 543.1n 0.652250
-+ )
-Vinn inns 0 PWL(
-+ 0 0.652250 18.0n 0.652250 18.1n 0.652250 43.0n 0.652250 43.1n 0.652250
-+ 68.0n 0.652250 68.1n 0.652250 93.0n 0.652250 93.1n 0.652250 118.0n 0.652250 118.1n 0.652250
-+ 143.0n 0.652250 143.1n 0.652250 168.0n 0.652250 168.1n 0.645719 193.0n 0.645719 193.1n 0.639188
-+ 218.0n 0.639188 218.1n 0.632656 243.0n 0.632656 243.1n 0.626125 268.0n 0.626125 268.1n 0.619594
-+ 293.0n 0.619594 293.1n 0.613062 318.0n 0.613062 318.1n 0.606531 343.0n 0.606531 343.1n 0.600000
-+ 368.0n 0.600000 368.1n 0.593469 393.0n 0.593469 393.1n 0.586938 418.0n 0.586938 418.1n 0.580406
-+ 443.0n 0.580406 443.1n 0.573875 468.0n 0.573875 468.1n 0.567344 493.0n 0.567344 493.1n 0.560812
-+ 518.0n 0.560812 518.1n 0.554281 543.0n 0.554281 543.1n 0.547750
-+ )
-Rinp  inps vinp 50
-Rinn  inns vinn 50
+* references
+Vrp rp 0 0.8
+Rrp rp vrefp 10
+Vrn rn 0 0.4
+Rrn rn vrefn 10
+Vcm cm 0 0.6
+Rcm cm vcm 10
 
-* bias and OTA
-Xbias vddb 0 ibias vbn vbcn vbcp vbp vcmi kradc_bias
-Xota  vdd 0 sump sumn outp outn vcm p1 p2 vbn vbcn vbcp vbp kradc_ota
+* clock, 50 ps edges through 50 ohm, p1 from 60 ns
+Vclk ck 0 PULSE(0 {vdd} 60n 50p 50p 12.45n 25n)
+Rclk ck clk 50
+
+* input staircase, 9 levels over 0.209 V differential, one a conversion after 18 at the first
+* level, so the residue spans 0.4 V either side. Each level changes in the middle of p2. The
+* bias and the output common mode take about 300 ns to settle from the ramp.
+Vinp inps 0 PWL(0 0.547750
++ 528.0n 0.547750 528.1n 0.560812 553.0n 0.560812 553.1n 0.573875
++ 578.0n 0.573875 578.1n 0.586938 603.0n 0.586938 603.1n 0.600000
++ 628.0n 0.600000 628.1n 0.613062 653.0n 0.613062 653.1n 0.626125
++ 678.0n 0.626125 678.1n 0.639187 703.0n 0.639187 703.1n 0.652250)
+Vinn inns 0 PWL(0 0.652250
++ 528.0n 0.652250 528.1n 0.639188 553.0n 0.639188 553.1n 0.626125
++ 578.0n 0.626125 578.1n 0.613062 603.0n 0.613062 603.1n 0.600000
++ 628.0n 0.600000 628.1n 0.586938 653.0n 0.586938 653.1n 0.573875
++ 678.0n 0.573875 678.1n 0.560813 703.0n 0.560813 703.1n 0.547750)
+Rinp inps vinp 50
+Rinn inns vinn 50
+
+* ladder, bias and phases
+XLAD vrefp vrefn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 kradc_ladder
+XBIAS vdd 0 ibias vbn vbcn vbcp vbp vcmi kradc_bias
+XCLK vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 dclk kradc_clkgen
+
+* stage-1 OTA
+Xota vdda 0 sumn sump outp outn vcm p1 p2 vbn vbcn vbcp vbp kradc_ota size=2
 
 * stage-1 capacitor arrays, four 60 fF unit caps a side
-* The array on sumn samples vinp and flips onto outp, so outp - outn follows 4 (vinp - vinn).
-* The three DAC caps return to VCM in P2, a mid-scale code.
-XCfp  bfp  sumn cap_cmim w=6.3u l=6.3u
-XCd1p bd1p sumn cap_cmim w=6.3u l=6.3u
-XCd2p bd2p sumn cap_cmim w=6.3u l=6.3u
-XCd3p bd3p sumn cap_cmim w=6.3u l=6.3u
-XCfn  bfn  sump cap_cmim w=6.3u l=6.3u
-XCd1n bd1n sump cap_cmim w=6.3u l=6.3u
-XCd2n bd2n sump cap_cmim w=6.3u l=6.3u
-XCd3n bd3n sump cap_cmim w=6.3u l=6.3u
+* The array on sump samples vinp and flips onto outp, so outp - outn follows 4 (vinp - vinn).
+XCfp  sump bfp  cap_cmim w=6.27u l=6.27u
+XCd1p sump bd1p cap_cmim w=6.27u l=6.27u
+XCd2p sump bd2p cap_cmim w=6.27u l=6.27u
+XCd3p sump bd3p cap_cmim w=6.27u l=6.27u
+XCfn  sumn bfn  cap_cmim w=6.27u l=6.27u
+XCd1n sumn bd1n cap_cmim w=6.27u l=6.27u
+XCd2n sumn bd2n cap_cmim w=6.27u l=6.27u
+XCd3n sumn bd3n cap_cmim w=6.27u l=6.27u
 
-.subckt tgate a b en enb vdd vss
-XN a en  b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP a enb b vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-.ends
+* sample the input on the bottom plates in p1
+Xsfp bfp  vinp p1 p1b vdd 0 kradc_sw
+Xs1p bd1p vinp p1 p1b vdd 0 kradc_sw
+Xs2p bd2p vinp p1 p1b vdd 0 kradc_sw
+Xs3p bd3p vinp p1 p1b vdd 0 kradc_sw
+Xsfn bfn  vinn p1 p1b vdd 0 kradc_sw
+Xs1n bd1n vinn p1 p1b vdd 0 kradc_sw
+Xs2n bd2n vinn p1 p1b vdd 0 kradc_sw
+Xs3n bd3n vinn p1 p1b vdd 0 kradc_sw
 
-* bottom plates sample the input in P1
-Xsfp  bfp  vinp p1 p1b vdd 0 tgate
-Xs1p  bd1p vinp p1 p1b vdd 0 tgate
-Xs2p  bd2p vinp p1 p1b vdd 0 tgate
-Xs3p  bd3p vinp p1 p1b vdd 0 tgate
-Xsfn  bfn  vinn p1 p1b vdd 0 tgate
-Xs1n  bd1n vinn p1 p1b vdd 0 tgate
-Xs2n  bd2n vinn p1 p1b vdd 0 tgate
-Xs3n  bd3n vinn p1 p1b vdd 0 tgate
+* hold the top plates at VCMI until p1e falls, short the outputs in p1
+Xtp  sump vcmi p1e p1eb vdd 0 kradc_sw size=0.5
+Xtn  sumn vcmi p1e p1eb vdd 0 kradc_sw size=0.5
+Xrst outp outn p1 p1b vdd 0 kradc_sw size=0.25
 
-* top plates at VCMI until P1E falls, outputs shorted through P1
-Xtp   sump vcmi p1e p1eb vdd 0 tgate
-Xtn   sumn vcmi p1e p1eb vdd 0 tgate
-Xrst  outp outn p1 p1b vdd 0 tgate
+* amplify in p2 at the middle code: flip cap on the output, DAC plates shorted across
+Xffp bfp  outp p2 p2b vdd 0 kradc_sw
+Xffn bfn  outn p2 p2b vdd 0 kradc_sw
+Xz1  bd1p bd1n p2 p2b vdd 0 kradc_sw
+Xz2  bd2p bd2n p2 p2b vdd 0 kradc_sw
+Xz3  bd3p bd3n p2 p2b vdd 0 kradc_sw
 
-* amplify in P2
-Xffp  bfp  outp p2 p2b vdd 0 tgate
-Xffn  bfn  outn p2 p2b vdd 0 tgate
-Xa1p  bd1p vcm  p2 p2b vdd 0 tgate
-Xa2p  bd2p vcm  p2 p2b vdd 0 tgate
-Xa3p  bd3p vcm  p2 p2b vdd 0 tgate
-Xa1n  bd1n vcm  p2 p2b vdd 0 tgate
-Xa2n  bd2n vcm  p2 p2b vdd 0 tgate
-Xa3n  bd3n vcm  p2 p2b vdd 0 tgate
+* residue wire, 40 um a side
+XWp outp 0 cparasitic c=8f
+XWn outn 0 cparasitic c=8f
 
-* stage-2 sampling caps, 4 x 30 fF a side, on the outputs in P2
-Xl2p  outp lp  p2 p2b vdd 0 tgate
-Xl2n  outn ln  p2 p2b vdd 0 tgate
-XClp  lp   vcmi cap_cmim w=8.9u l=8.9u
-XCln  ln   vcmi cap_cmim w=8.9u l=8.9u
+* stage 2's sampling caps and sub-ADC as the load, sampling in p2
+* While stage 2 amplifies in p1, its plates return to VCM in place of its flip and DAC switches.
+XCLp1 lt2p lb2p1 cap_cmim w=4.42u l=4.42u
+XCLp2 lt2p lb2p2 cap_cmim w=4.42u l=4.42u
+XCLp3 lt2p lb2p3 cap_cmim w=4.42u l=4.42u
+XCLp4 lt2p lb2p4 cap_cmim w=4.42u l=4.42u
+XCLn1 lt2n lb2n1 cap_cmim w=4.42u l=4.42u
+XCLn2 lt2n lb2n2 cap_cmim w=4.42u l=4.42u
+XCLn3 lt2n lb2n3 cap_cmim w=4.42u l=4.42u
+XCLn4 lt2n lb2n4 cap_cmim w=4.42u l=4.42u
+XIp1 outp lb2p1 p2 p2b vdd 0 kradc_sw size=0.25
+XIp2 outp lb2p2 p2 p2b vdd 0 kradc_sw size=0.25
+XIp3 outp lb2p3 p2 p2b vdd 0 kradc_sw size=0.25
+XIp4 outp lb2p4 p2 p2b vdd 0 kradc_sw size=0.25
+XIn1 outn lb2n1 p2 p2b vdd 0 kradc_sw size=0.25
+XIn2 outn lb2n2 p2 p2b vdd 0 kradc_sw size=0.25
+XIn3 outn lb2n3 p2 p2b vdd 0 kradc_sw size=0.25
+XIn4 outn lb2n4 p2 p2b vdd 0 kradc_sw size=0.25
+XTLp lt2p vcmi p2e p2eb vdd 0 kradc_sw size=0.5
+XTLn lt2n vcmi p2e p2eb vdd 0 kradc_sw size=0.5
+XRLp1 lb2p1 vcm p1 p1b vdd 0 kradc_sw size=0.25
+XRLp2 lb2p2 vcm p1 p1b vdd 0 kradc_sw size=0.25
+XRLp3 lb2p3 vcm p1 p1b vdd 0 kradc_sw size=0.25
+XRLp4 lb2p4 vcm p1 p1b vdd 0 kradc_sw size=0.25
+XRLn1 lb2n1 vcm p1 p1b vdd 0 kradc_sw size=0.25
+XRLn2 lb2n2 vcm p1 p1b vdd 0 kradc_sw size=0.25
+XRLn3 lb2n3 vcm p1 p1b vdd 0 kradc_sw size=0.25
+XRLn4 lb2n4 vcm p1 p1b vdd 0 kradc_sw size=0.25
+XA2 vdd 0 outp outn t3 t5 t7 t9 t11 t13 p2eb a2q1 a2q2 a2q3 a2q4 a2q5 a2q6 a2qb1 a2qb2 a2qb3 a2qb4 a2qb5 a2qb6 kradc_subadc size=0.5
 
-* six comparator inputs (2 fF each) and 20 fF of wire, estimated
-XCwp  outp 0 cparasitic c=32f
-XCwn  outn 0 cparasitic c=32f
-
-* start the CMFB node at VBP
-* That node floats in DC. A bench switch ties it to VBP for the first nanosecond, and
-* the six warm-up conversions let the switched capacitors take over.
-Vinit  inits  0 PULSE({vdd} 0 1n 0.1n 0.1n 1u 2u)
-Vinitb initbs 0 PULSE(0 {vdd} 1n 0.1n 0.1n 1u 2u)
-Rinit  inits  init  50
-Rinitb initbs initb 50
-Xinit  vbp xota.cmfb init initb vdd 0 tgate
-
-* tighten the tolerances
-* Adjacent levels differ by about 0.3 mV at the OTA inputs, well inside the default tolerance.
-.option reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17
+.tran 20p 740n
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(sump) v(sumn) i(vdd) i(vddb) v(vdd)
-tran 20p 575n
+save v(outp) v(outn) v(sump) v(sumn) v(p2e) v(vcm) i(vdda) v(vdda)
+
+* tighten the tolerances for the staircase
+* Adjacent levels differ by about 0.5 mV at the OTA inputs, well inside the default tolerance.
+stop when time > 505n
+run
+delete all
+option reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17
+resume
 let outd = v(outp) - v(outn)
-let ind = v(sump) - v(sumn)
-let levels = 17
-let first = 6
+let ind = v(sumn) - v(sump)
+let outcm = (v(outp) + v(outn)) / 2 - v(vcm)
+let levels = 9
+let first = 18
 let k = 0
 let vod = vector(levels)
 let vid = vector(levels)
+let cmmax = 0
+
+* read each level 50 ps before p2e falls
+* Level k is sampled in cycle 18 + k, and p2e falls near the end of that cycle.
 while k < levels
-  let tm = (first + k) * 25n + 24.4n
+  let td = 75n + (first + k) * 25n
+  meas tran tfall when v(p2e)=0.5 fall=1 td=$&td
+  let tm = tfall - 50p
   meas tran od find outd at=$&tm
   meas tran id find ind at=$&tm
+  meas tran cm find outcm at=$&tm
   let vod[k] = od
   let vid[k] = id
+  if abs(cm) > cmmax
+    let cmmax = abs(cm)
+  end
   let k = k + 1
 end
+
+* refuse a sweep that does not span the residue range
+let vod_low = vod[0]
+let vod_high = vod[levels-1]
+echo "vod_low = $&vod_low"
+echo "vod_high = $&vod_high"
+let span_ok = 1
+if vod_low > -0.38
+  let span_ok = 0
+end
+if vod_high < 0.38
+  let span_ok = 0
+end
+
+* least small-signal gain between adjacent levels
 let k = 0
 let gmin = 1e9
 while k < levels - 1
   let g = (vod[k+1] - vod[k]) / (vid[k+1] - vid[k])
   let gdb = 20 * log10(abs(g))
+  if g < 0
+    let gdb = -gdb
+  end
   let mid = (vod[k+1] + vod[k]) / 2
   echo "segment at $&mid V: gain $&gdb dB"
   if gdb < gmin
@@ -146,17 +181,17 @@ while k < levels - 1
   end
   let k = k + 1
 end
-let vod_low = vod[0]
-let vod_high = vod[levels-1]
-echo "vod_low = $&vod_low"
-echo "vod_high = $&vod_high"
-meas tran iota avg i(vdd) from=150n to=575n
-meas tran ibias avg i(vddb) from=150n to=575n
-meas tran vsupply avg v(vdd) from=150n to=575n
+let cm_mv = cmmax * 1000
+echo "output common mode, largest error at the sampling instant: $&cm_mv mV"
+
+meas tran iota avg i(vdda) from=505n to=740n
+meas tran vsupply avg v(vdda) from=505n to=740n
 let ota_mw = -iota * vsupply * 1000
-let bias_mw = -ibias * vsupply * 1000
 echo "ota_mw = $&ota_mw"
-echo "bias_mw = $&bias_mw"
-echo "gain_min_db = $&gmin"
+if span_ok > 0
+  echo "gain_min_db = $&gmin"
+else
+  echo "the residue did not span +-0.38 V, so no gain is printed"
+end
 .endc
 .end

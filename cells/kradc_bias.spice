@@ -18,7 +18,7 @@ XMPB1  pb    VBP   VDD  VDD sg13_lv_pmos w=20u l=0.4u ng=1 as=6.8p ad=6.8p ps=40
 XMPB2  VBCN  VBCP  pb   VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMNB   VBCN  VBCN  tdrain VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XRDRAIN tdrain ttail VSS rppd w=0.5u l=30.5u b=0
-XRTAIL  ttail  VSS   VSS rppd w=0.5u l=7.3u b=0
+XRTAIL  ttail  VSS   VSS rppd w=0.5u l=15u b=0   $ about 125 mV at the OTA tail, which keeps the tail saturated
 
 * PMOS load replica
 * Low-voltage cascode diode at the OTA load density, so VBP is the gate voltage that the

@@ -1,14 +1,15 @@
 * kradc comparator
-.subckt kradc_cmp VDD VSS INP INN REFP REFN CK Q QB
+.subckt kradc_cmp VDD VSS INP INN REFP REFN CK Q QB size=1
 
 * tail switch, sized for 0.5 ns at ss_cold
 XM0 TAIL CK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* input and threshold pairs, 8.4 um2 each for the 6 mV offset budget
-XM1 DA INP TAIL VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XM2 DA REFN TAIL VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XM3 DB INN TAIL VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XM4 DB REFP TAIL VSS sg13_lv_nmos w=14u l=0.6u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+* input and threshold pairs, 8.4 um2 each per size for the 6 mV offset budget
+* The back end takes size 0.5 (about 8.5 mV), which keeps the residue load down.
+XM1 DA INP TAIL VSS sg13_lv_nmos w={14u*size} l=0.6u ng=1 as={4.76p*size} ad={4.76p*size} ps={28u*size+0.68u} pd={28u*size+0.68u}
+XM2 DA REFN TAIL VSS sg13_lv_nmos w={14u*size} l=0.6u ng=1 as={4.76p*size} ad={4.76p*size} ps={28u*size+0.68u} pd={28u*size+0.68u}
+XM3 DB INN TAIL VSS sg13_lv_nmos w={14u*size} l=0.6u ng=1 as={4.76p*size} ad={4.76p*size} ps={28u*size+0.68u} pd={28u*size+0.68u}
+XM4 DB REFP TAIL VSS sg13_lv_nmos w={14u*size} l=0.6u ng=1 as={4.76p*size} ad={4.76p*size} ps={28u*size+0.68u} pd={28u*size+0.68u}
 
 * cross-coupled latch, long NMOS because its mismatch is the second largest term
 XM5 OA OB DA VSS sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

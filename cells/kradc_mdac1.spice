@@ -53,8 +53,9 @@ XDRV VDD VSS Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6 F1 F2 F3 F4 F5 F6 FEN P1 
 + SP1 SP2 SP3 SPB1 SPB2 SPB3 SN1 SN2 SN3 SNB1 SNB2 SNB3 SZ1 SZ2 SZ3 SZB1 SZB2 SZB3 kradc_daclogic
 
 * amplifier, reset while the stage samples
+* Twice the back-end OTA at the same densities, so the shared replica still sets its levels.
 XRS OUTP OUTN P1 P1B VDD VSS kradc_sw size=0.25
-XOTA VDD VSS SUMN SUMP OUTP OUTN VCMO P1 P2 VBN VBCN VBCP VBP kradc_ota
+XOTA VDD VSS SUMN SUMP OUTP OUTN VCMO P1 P2 VBN VBCN VBCP VBP kradc_ota size=2 cside=5.73u
 
 * wire estimates: residue lines to stage 2 and the sub-ADC, 40 um each
 XWP OUTP VSS cparasitic c=8f

@@ -7,8 +7,7 @@ follow VDD up during the ramp, so the CMFB node starts near VDD with every load 
 capacitors (10 fF) then had to move about 800 fF of load gate, a few percent a cycle: from a 50 ns ramp
 the output common mode took about 35 clocks to come within 5 mV (OTA and bias alone, clocks running, tt).
 
-Half of each PMOS load now sits on VBP and half on the CMFB node, so the outputs come into range at once
-and the CMFB node carries half the gate. Cs is 80 fF a side and joins Cc while the stage samples, when
-the outputs are shorted and its load costs no settling time, and it is refreshed while the stage
-amplifies. The same run now settles in about 8 clocks at tt. The output common mode sits 15 mV below VCMO
-from charge injection and the Cc share, which the back end tolerates.
+Part of each PMOS load was then put on VBP, so the outputs come into range at once, and Cs was raised
+to 80 fF. That settled the same run in about 8 clocks at tt, but with Cs joining while the stage sampled
+it left the loop open while the stage amplified (see cmfb.rst). Now a fifth of each load sits on VBP,
+and Cc and Cs of 40 to 50 fF each stay on the outputs while the stage amplifies.

@@ -1,8 +1,29 @@
 OTA benches
 ===========
 
-The first gain bench started its clocks with every switch open, and the operating point failed. Each
-period now starts in p1, and a bench switch ties the CMFB node to VBP for the first nanosecond. The loop
-bench's 1 Tohm DC paths lost to gmin and to about 160 pA of load-gate leakage, so the summing nodes return
-to VCMI through 100 Mohm and the CMFB node is held at its switched-capacitor steady state through 10 Mohm.
-The unit caps of the loop bench were first sized in picometres by a wrong expression.
+The gain and loop benches load each residue with its next stage as it is in the converter: that stage's
+sampling caps behind kradc_sw input and top-plate switches, its sub-ADC (or the flash) at the back-end
+comparator size, and 8 fF of wire. The feedback networks are built from kradc_sw and cap_cmim, IBIAS
+comes through the bench bias mirror, and both benches start from a supply ramp.
+
+The first gain bench reached its operating point only through gmin stepping, because the top plates of
+its stage-2 load capacitors (lp and ln) hung on a switch that was open at time zero and had no DC path.
+In the first settle bench the supply starts at 0 V, every switch is open, and the stage-1 CMFB node, the
+plates of Cs and the unit-cap bottom plates float in the same way. The benches now start from 0 V with
+every clock low, so those nodes start at ground, and the transient sets them.
+
+The gain bench runs 18 conversions at the default tolerance, because the bias and the output common mode
+take about 300 ns to settle from the ramp, and then tightens the tolerance for nine input levels. It
+refuses to print ``gain_min_db`` unless the residue spans at least 0.38 V either side.
+
+The loop bench first runs the three stages clocked for 41 conversions. Then it puts every stage in its
+amplify phase and holds the charge-only nodes at the values that the switched circuit reached. The
+summing nodes are held through 100 Mohm. The CMFB node is tied through 100 Mohm from each output across a
+source equal to the voltage that Cc and Cs hold, so the output common mode keeps a DC path. Holding the
+CMFB node at a fixed voltage instead let the output common mode fall to 0.13 V in the operating point,
+because nothing else sets it in DC. A second pass takes out the drop of the load-gate leakage.
+
+A differential or CMFB loop whose gain never reaches 1 prints no margin, so its row fails. With Cc and Cs
+taken out of kradc_ota in a copy of the tt deck, every CMFB loop stayed under 1 and neither figure was
+printed. The common-mode loop through the feedback capacitors and the input pair stays 9 to 24 dB under
+1 now that the tail is saturated, so it adds to ``cm_pm_deg`` only where it crosses.

@@ -1,0 +1,93 @@
+Common-mode feedback
+====================
+
+Each kradc_ota holds its output common mode with a switched-capacitor CMFB that stays closed in both
+phases. Cc sits between each output and the CMFB node all the time. Cs is refreshed to VCMO - VBP while
+the stage samples and joins Cc while the stage amplifies. At the end of every amplify phase in steady
+state, Cs returns with the charge it brought, so the outputs sit at VCMO plus the gate voltage that the
+CMFB devices need, less VBP. Four fifths of each PMOS load sits on the CMFB node, so a gate error of the
+VBP replica reaches the output common mode 1.25 times. The fifth on VBP brings the outputs into range from
+any start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter of kradc_ota
+     - Default
+     - Use
+   * - ``size``
+     - 1
+     - Scales every core device at its current density. 1 for stages 2 and 3 (200 uA tail), 2 for
+       stage 1 (400 uA), so the shared replica in kradc_bias sets the levels of both.
+   * - ``cside``
+     - 5.13 um
+     - Side of Cc and of Cs. 40 fF each in stages 2 and 3, 50 fF each (5.73 um) in stage 1.
+
+The back-end comparators take ``size=0.5`` of kradc_cmp through the same parameter of kradc_subadc and
+kradc_flash, half of stage 1's input area. The default stays the stage-1 size.
+
+The output common mode moves the CMFB node by 2 (Cc + Cs) over that plus the CMFB gate capacitance,
+which is about 1.3 pF for each unit of size. That ratio is about 0.07 in stage 1 and 0.11 in stages 2 and 3, and it sets how fast
+the loop clears the kick at each phase edge. Cc + Cs is kept at the 100 fF a side that the stage-1
+settling allows.
+
+The tail was moved into saturation (about 130 mV drain-source voltage, set by RTAIL in kradc_bias),
+because a tail in triode follows the input common mode, and the input pair then forms a second
+common-mode loop through the feedback capacitors that fights the CMFB.
+
+Design failures
+---------------
+
+Cs refreshed in the wrong phase
+  In the first cut Cs joined Cc while the stage sampled and was refreshed while it amplified. During
+  amplification the CMFB node then rested on 10 fF of Cc against about 0.7 pF of load gate, the loop was
+  open, and the output common mode drifted to between 0.6 and 1.18 V. Cs now joins while the stage
+  amplifies, and Cc is four to five times larger.
+
+Slow common-mode settling with a triode tail
+  With the loop closed, Cc and Cs at 25 fF and the tail at 70 mV, a scratch run of the three stages
+  (stage 1 with its sub-ADC, stages 2 and 3, the flash, the clock generator and the bias, a 18.75 MHz
+  sine, tt) left the common modes 100 to 260 mV off at the next stage's sampling instant after 700 ns.
+  The tail current followed the input common mode, which the flip capacitor ties to the output common
+  mode, so the input pair formed a second common-mode loop that fought the CMFB. RTAIL was doubled, which
+  moves the tail to about 125 mV (loop bench operating point, tt), and Cc and Cs were raised to 40 and
+  50 fF.
+
+Common-mode kick at every phase edge (open)
+  In the same scratch run after those changes, each output common mode steps by 130 to 150 mV at the
+  start of each phase and recovers with a time constant of 2 ns (stage 1 amplifying) to 4 ns (stage 2
+  amplifying, and every stage while it samples). The errors at the next stage's sampling instant over the
+  last five conversions before 700 ns were -1 to 27 mV in stage 1, 22 to 31 mV in stage 2 and 10 to
+  25 mV in stage 3, against 10 mV. The cause of the kick is not found yet. A step of that size in under
+  1 ns needs about the whole tail current, so it comes from the OTA core rather than from switch charge.
+
+Slow stage-1 CMFB loop (open)
+  The loop bench puts the stage-1 CMFB crossover at 4.9 to 5.3 MHz at tt, ss_hot and ss_cold, against
+  37 to 70 MHz in stages 2 and 3, although the capacitive division of the two differs by less than 2
+  times. Its margin is large (66 to 96 deg), but a 5 MHz loop cannot clear a phase-edge kick within a
+  phase.
+
+Loop bench read before the start-up ended
+  The first loop runs read the switched operating point after 21 conversions. At ss_cold the output
+  common modes were then still at 0.04 to 0.29 V, and no loop crossed 1. The bias and the common modes
+  take up to 24 clocks to settle at ss_cold, so the bench now reads them after 41 conversions, where
+  all three sat at 0.579 V (loop bench, ss_cold).
+
+Lower feedback factor with the doubled pair (open)
+  Doubling the stage-1 input pair adds about 0.3 pF to each summing node, so beta falls to about 0.09 in
+  the loop bench (a low-frequency loop gain of 19.8 dB at tt for an OTA gain near 45 dB). The stage-1
+  loop crossover is 73 MHz at tt and 44 MHz at ss_hot, against the 110 MHz that 11 ns of settling needs.
+  A doubled tail under an input pair of the first-cut size, with its own replica, is the next thing to
+  try.
+
+Replica gate error (open)
+  In the loop bench at tt the CMFB nodes settle at 0.748 to 0.749 V against a VBP of 0.762 V, so the
+  loads need about 13 mV less gate voltage than the replica gives, and the switched output common modes
+  end 15 mV below VCM at tt and 21 mV below it at ss_cold. The replica devices of kradc_bias are still the first cut's 8 um2, about 2.4 mV of
+  gate error at one sigma, and have not been enlarged to the size that keeps it under 1 mV.
+
+Gain at ss_hot (open)
+  With the tail at about 125 mV the least gain over the swing fell from 43.6 dB to 39.6 dB at ss_hot
+  (segment centred at -0.33 V), against 40 dB, and the residue spanned only +-0.375 V, so the gain
+  bench printed no figure. At tt it is 44.9 dB. The raised tail takes its headroom from the NMOS cascode
+  at the low output, and the staircase needs about 5% more input to reach +-0.4 V at that corner.
