@@ -2,27 +2,14 @@
 
 Vdd vdd 0 {vdd}
 
-* build a stand-in ladder of 16 rppd segments
+* references as the adc bench drives them, on the macro's ladder
 Vrefp refps 0 0.8
 Vrefn refns 0 0.4
-Rrefp refps t16 10
-Rrefn refns t0 10
-XR1 t0 t1 0 rppd w=1u l=0.7u b=0
-XR2 t1 t2 0 rppd w=1u l=0.7u b=0
-XR3 t2 t3 0 rppd w=1u l=0.7u b=0
-XR4 t3 t4 0 rppd w=1u l=0.7u b=0
-XR5 t4 t5 0 rppd w=1u l=0.7u b=0
-XR6 t5 t6 0 rppd w=1u l=0.7u b=0
-XR7 t6 t7 0 rppd w=1u l=0.7u b=0
-XR8 t7 t8 0 rppd w=1u l=0.7u b=0
-XR9 t8 t9 0 rppd w=1u l=0.7u b=0
-XR10 t9 t10 0 rppd w=1u l=0.7u b=0
-XR11 t10 t11 0 rppd w=1u l=0.7u b=0
-XR12 t11 t12 0 rppd w=1u l=0.7u b=0
-XR13 t12 t13 0 rppd w=1u l=0.7u b=0
-XR14 t13 t14 0 rppd w=1u l=0.7u b=0
-XR15 t14 t15 0 rppd w=1u l=0.7u b=0
-XR16 t15 t16 0 rppd w=1u l=0.7u b=0
+Rrefp refps vrefp 1
+Rrefn refns vrefn 1
+XWRP vrefp 0 cparasitic c=30f
+XWRN vrefn 0 cparasitic c=30f
+XL vrefp vrefn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 kradc_ladder
 
 * start the clocks in p2 (50 ohm, 80 ps edges)
 Vp1 p1s 0 PULSE(0 {vdd} 0.9n 80p 80p 12.02n 25n)
@@ -78,14 +65,14 @@ XWN3 on3 0 cparasitic c=5f
 XWN4 on4 0 cparasitic c=5f
 
 * park the plates at the far reference during p2
-XDP1 op1 p2b t16 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XDP2 op2 p2b t16 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XDP3 op3 p2b t16 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XDP4 op4 p2b t16 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XDN1 on1 p2 t0 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XDN2 on2 p2 t0 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XDN3 on3 p2 t0 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XDN4 on4 p2 t0 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XDP1 op1 p2b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XDP2 op2 p2b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XDP3 op3 p2b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XDP4 op4 p2b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XDN1 on1 p2 vrefn 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XDN2 on2 p2 vrefn 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XDN3 on3 p2 vrefn 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XDN4 on4 p2 vrefn 0 sg13_lv_nmos w=5u l=0.2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .control
 set num_threads=1

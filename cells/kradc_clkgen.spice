@@ -39,9 +39,8 @@ XD2eb P2EB first2 VDD VSS sg13g2_inv_4
 
 * stage-1 comparator clock, the aperture advance is set by the delay gate XA1
 XA0 adv0 n1 VDD VSS sg13g2_inv_1
-XA1a adv1a adv0 VDD VSS sg13g2_buf_1
-XA1 adv1 adv1a VDD VSS sg13g2_buf_1
-XA2 CK1 adv1 VDD VSS sg13g2_buf_2
+XA1 adv1 adv0 VDD VSS sg13g2_buf_2
+XA2 CK1 adv1 VDD VSS sg13g2_buf_8                     $ six comparator tails and their precharge gates, about 0.1 pF
 
 * logic clock, set as P2 falls and cleared as P1 falls
 XC0 dset clk late2b VDD VSS sg13g2_nand2_1
