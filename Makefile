@@ -6,7 +6,7 @@ CONFIG := signoff/kradc.toml
 COSIM := build/cosim/kradc_cal_cosim.so
 RTL := rtl/kradc_cal_cosim.v rtl/kradc_cal.sv
 
-.PHONY: all cosim typ corners mc bridge1ns test check clean
+.PHONY: all cosim typ corners mc bridge1ns stages test check clean
 
 all: cosim
 
@@ -30,6 +30,12 @@ mc: cosim
 
 bridge1ns: cosim
 	$(SIGNOFF) sim $(CONFIG) adc --corner tt --samples 0 --at tbridge=1n
+
+# one adc run with the stage codes and residues decoded, for example make stages CORNER=ss_cold
+CORNER ?= tt
+stages: cosim
+	$(SIGNOFF) sim $(CONFIG) adc --corner $(CORNER) --samples 0 --out build/stages/$(CORNER)
+	$(PYTHON) model/stages.py build/stages/$(CORNER)/spec/adc/$(CORNER)
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

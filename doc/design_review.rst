@@ -84,3 +84,139 @@ or says plainly that it is not built yet.
      - serious
      - The sum is anchored at the centre code: D = 192 + S[k1] - S[3] + 16 k2 + 4 k3 + k4.
      - RTL code-stream case gain40db (zero input reads 128 on DOUT with every step 61).
+
+Review of the first cut
+-----------------------
+
+The first whole-converter cut was read as a designer reads it, with one adc run at tt that saved every
+stage code and residue. Each fault below was seen in those files or runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Thirty-two codes stuck at 128 gave 0 LSB of peak error and residual, and a sine at half the
+       amplitude gave 0.44 and 0.28 LSB, so a dead converter met the convert and residual rows.
+     - serious
+     - A record whose codes span less than 128 or whose fitted amplitude is under 57 LSB is refused.
+       The overall gain is printed and held by its own row.
+     - tests/test_measure.py (stuck, half-amplitude and model-made low-gain records), the gain row.
+   * - F2
+     - The settling time was measured against the residue at the end of its own phase, so it could never
+       exceed about 12 ns. A 2.3 ns pole read 11.6 ns where 15.9 ns is due.
+     - serious
+     - The step is taken after the start-up, its amplify phase is held 40 ns longer, and the figure is
+       judged against the settled residue. The run fails when the residue is still moving or is not the
+       residue due.
+     - tests/test_benches.py (a 2.3 ns pole reads 15.9 ns, a 12 ns window is refused), settle_ns.
+   * - F3
+     - The ideal 20 uA source pushed IBIAS to 5.6 V during the supply ramp, and started a bias block that
+       a real source leaves at zero current.
+     - minor
+     - Every bench feeds IBIAS through a kit mirror from the ramped supply (benches/bias_source.inc).
+       The README states the compliance that the input needs.
+     - startup_clocks at every corner with that source.
+   * - F4
+     - Each common mode was judged against its own last sample in a run exactly 32 clocks long, so a stuck
+       level or a dead bias read as settled.
+     - serious
+     - The run lasts 48 clocks, and each common mode is judged against VCM, each bootstrap capacitor and
+       the bias current against their settled values, with a check that those have settled.
+     - tests/test_benches.py (a stuck level, a 30-clock drift, a dead bias and a short run fail),
+       startup_clocks.
+   * - F5
+     - The loop bench biased the CMFB node from ideal sources, loaded each residue with 32 fF and read a
+       loop with no crossover as 180 degrees.
+     - serious
+     - The loop and gain benches reach the switched operating point by a clocked transient first, use
+       kradc_sw and the real next-stage load, and print nothing for a loop that never reaches 1.
+     - loop and gain benches at every corner. A copy with the CMFB capacitors removed gave no figure.
+   * - F6
+     - The CMFB corrected only while a stage sampled, so the output common modes drifted to between
+       0.6 and 1.18 V while the stages amplified, and stage 3 left saturation.
+     - serious
+     - Cc stays on the outputs in both phases and Cs joins it while the stage amplifies, with most of the
+       load current under the CMFB and the tail in saturation.
+     - cm_error_mv (adc, every corner and three mismatch draws), settle_cm_mv, residual_lsb.
+   * - F7
+     - CI took 85 minutes, and failed after 114 minutes beside two other simulations.
+     - serious
+     - The first matrix ordering at ss_cold is kept sparse by a 1 Tohm node shunt, and the whole-converter
+       decks keep ngspice's usual truncation-error tolerance (doc/notes/run_time.rst).
+     - CI log, CI time in the README.
+   * - F8
+     - Non-finite codes, a mid-rail bit, bit lists of unequal length and a power window outside the data
+       were accepted.
+     - minor
+     - Each is refused with a message.
+     - tests/test_measure.py.
+   * - F9
+     - 'XSPICE time is behind vtime' appeared during the reset hold at ss_cold and ss_hot.
+     - minor
+     - The adc post script fails when the message appears at or after reset release.
+     - tests/test_measure.py, adc bench. The cause of the rejected steps during the hold is not removed
+       yet.
+   * - F10
+     - The calmux bench used a stand-in ladder and the ladder bench loaded the taps with stage 1 alone,
+       and stream_failures had no row.
+     - minor
+     - The benches use kradc_ladder, every comparator on the taps and the calmux.
+     - calmux and ladder benches, the stream_failures row.
+   * - F11
+     - The advance of CK1 and the comparator's aperture were printed apart, with lumped clock loads, and
+       no row held their difference.
+     - minor
+     - One bench measures both with the macro's clock loads and prints the stage-1 sampling skew.
+     - the skew row at every corner.
+   * - F12
+     - The residue line carried about 0.8 pF a side, so the honest settling time was near 16 ns.
+     - serious
+     - Back-end comparators at half of stage 1's input area, and stage 1 with twice the OTA current.
+     - settle_ns, dm_phase_margin_deg. The extracted core is not built yet.
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Quarter-area back-end comparators put the inner stage-2 residue at 0.461 V at ss_cold.
+     - serious
+     - Half of stage 1's area, with the common mode held to 10 mV.
+     - the residue budget row at 3 sigma.
+   * - G2
+     - The common-mode error is the replica's gate error over the CMFB devices' share of the load current,
+       21 to 28 mV with a quarter share and a tail in triode.
+     - serious
+     - Four fifths of each load under the CMFB and the tail in saturation. The replica devices are not
+       enlarged yet.
+     - cm_error_mv and settle_cm_mv.
+   * - G3
+     - A doubled stage-1 tail under the first-cut pair ran 18% short on the shared replica.
+     - serious
+     - Stage 1's OTA is scaled whole with its tail, at the back end's densities.
+     - settle_ns, cm_error_mv.
+   * - G4
+     - Seven adc runs and four start-up runs came to about 475 core-minutes.
+     - serious
+     - About 160 timepoints a clock in place of 490, and no extra cost at ss_cold (F7).
+     - CI log, CI time in the README.
+   * - G5
+     - The per-cap bootstrapped switches and the calibration plate switches sit on the stage-1 plates
+       outside the drawn core.
+     - minor
+     - Every device with a terminal on a plate or summing node goes inside kradc_mdac1_core.
+     - settle_ns on the extracted core, not built yet.
