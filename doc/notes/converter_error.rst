@@ -1,17 +1,51 @@
 Converter error after calibration
 =================================
 
-The first whole-converter runs calibrate in 56 clocks at every corner run so far, but the 32-sample sine
-misses the convert and residual rows: 2.56 LSB peak and 1.22 LSB rms at tt (adc bench, 28-clock hold),
-1.80 and 0.87 at ss_hot, 2.97 and 1.58 at ff_cold, and 7.17 and 2.61 at ss_cold (clean-clone CI run). The same codes come out with 1 ns
-bridge delays, so the logic timing is not the cause.
+The first whole-converter runs calibrated in 56 clocks at every corner, but the 32-sample sine missed the
+convert and residual rows: 2.56 LSB peak and 1.22 LSB rms at tt, 1.80 and 0.87 at ss_hot, 2.97 and 1.58 at
+ff_cold, and 7.17 and 2.61 at ss_cold. The same codes came out with 1 ns bridge delays, so the logic timing
+was not the cause.
 
-What was seen: at ss_hot the largest errors (about 1.5 LSB) fall near the stage-1 thresholds, and the fitted
-amplitude is 99 LSB where 114 is due, an overall gain of 0.87. At ff_cold the fitted amplitude is 113 LSB,
-the codes flatten at 18 and 238 near the sine's peaks, and the middle codes are off by up to 2.3 LSB. A
-gain error of about 5% in each of stages 2 and 3 (a 40 dB OTA at the real feedback factor) would give both
-an overall gain error and back-end code jumps at stage-2 transitions, which the stage-1 calibration does not
-remove, but this has not been checked against the model yet.
+Common mode left open
+---------------------
 
-The next step is the behavioural model of the plan, fed with the block figures of the same corner, to tell
-these causes apart before the circuit is changed.
+An adc run at tt with every stage code and residue saved showed the cause. The CMFB of kradc_ota corrected
+only while a stage sampled, so while a stage amplified its output common mode drifted to between 0.61 and
+1.18 V. Stage 3 left saturation, its residue reached 45 mV where 80 to 100 mV was due, and the flash, whose
+two input pairs then sat 0.5 V apart in common mode, read that residue as above its +200 mV threshold. The
+CMFB loop now stays closed in both phases (cmfb.rst).
+
+What remains
+------------
+
+``make stages CORNER=tt`` runs the adc bench and decodes it with model/stages.py, which fits each stage's
+transfer and splits the error of every output code by stage (stage_decoder.rst). On the cells with the
+closed CMFB (adc bench at tt, ``signoff sim signoff/kradc.toml adc --corner tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - peak error, residual
+     - 3.05 LSB, 1.13 LSB rms
+   * - overall gain
+     - 0.84
+   * - stage gains 1, 2, 3 (ideal 4)
+     - 3.76, 3.59, 3.58
+   * - common mode at the next stage's sampling instant, stages 1, 2, 3
+     - 69, 48, 54 mV from VCM
+   * - residual parts: calibration, stage 1, stage 2, stage 3, flash, rounding
+     - 0.77, 0.36, 1.31, 0.29, 0.60, 0.22 LSB rms
+
+An earlier state of the same change at ss_cold gave stage gains of 3.69, 3.66 and 3.39 and 1.14 LSB rms,
+with the stage-2 part again the largest (1.18 LSB rms).
+
+The calibration measures stage 1's six steps in back-end units, so stage 1's gain and capacitor errors
+drop out, but the correction weighs k2 and k3 at exactly 16 and 4. A stage-2 gain 10% low makes each
+stage-2 code step 1.6 back-end LSBs short, and the error grows with every step across the range, which is
+the stage-2 part above. The plan's budget allows 0.38 mV rms for it, which needs a stage-2 gain within
+about 0.7% of 4, a loop gain near 150 where the OTA at beta 0.1 gives about 18. A 40 dB OTA is enough for
+stage 1 alone. The back end needs either much more OTA gain or its own measured weights, and the
+common modes must first come within their 10 mV, because the two-pair comparators read a residue whose
+common mode is off its taps' as a moved threshold.
