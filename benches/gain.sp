@@ -21,19 +21,19 @@ Rcm cm vcm 10
 Vclk ck 0 PULSE(0 {vdd} 60n 50p 50p 12.45n 25n)
 Rclk ck clk 50
 
-* input staircase, 9 levels over 0.209 V differential, one a conversion after 18 at the first
+* input staircase, 9 levels over 0.209 V differential, one a conversion after 26 at the first
 * level, so the residue spans 0.4 V either side. Each level changes in the middle of p2. The
-* bias and the output common mode take about 300 ns to settle from the ramp.
+* bias and the output common mode take up to 24 clocks to settle from the ramp at ss_cold.
 Vinp inps 0 PWL(0 0.547750
-+ 528.0n 0.547750 528.1n 0.560812 553.0n 0.560812 553.1n 0.573875
-+ 578.0n 0.573875 578.1n 0.586938 603.0n 0.586938 603.1n 0.600000
-+ 628.0n 0.600000 628.1n 0.613062 653.0n 0.613062 653.1n 0.626125
-+ 678.0n 0.626125 678.1n 0.639187 703.0n 0.639187 703.1n 0.652250)
++ 728.0n 0.547750 728.1n 0.560812 753.0n 0.560812 753.1n 0.573875
++ 778.0n 0.573875 778.1n 0.586938 803.0n 0.586938 803.1n 0.600000
++ 828.0n 0.600000 828.1n 0.613062 853.0n 0.613062 853.1n 0.626125
++ 878.0n 0.626125 878.1n 0.639187 903.0n 0.639187 903.1n 0.652250)
 Vinn inns 0 PWL(0 0.652250
-+ 528.0n 0.652250 528.1n 0.639188 553.0n 0.639188 553.1n 0.626125
-+ 578.0n 0.626125 578.1n 0.613062 603.0n 0.613062 603.1n 0.600000
-+ 628.0n 0.600000 628.1n 0.586938 653.0n 0.586938 653.1n 0.573875
-+ 678.0n 0.573875 678.1n 0.560813 703.0n 0.560813 703.1n 0.547750)
++ 728.0n 0.652250 728.1n 0.639188 753.0n 0.639188 753.1n 0.626125
++ 778.0n 0.626125 778.1n 0.613062 803.0n 0.613062 803.1n 0.600000
++ 828.0n 0.600000 828.1n 0.586938 853.0n 0.586938 853.1n 0.573875
++ 878.0n 0.573875 878.1n 0.560813 903.0n 0.560813 903.1n 0.547750)
 Rinp inps vinp 50
 Rinn inns vinn 50
 
@@ -112,7 +112,7 @@ XRLn3 lb2n3 vcm p1 p1b vdd 0 kradc_sw size=0.25
 XRLn4 lb2n4 vcm p1 p1b vdd 0 kradc_sw size=0.25
 XA2 vdd 0 outp outn t3 t5 t7 t9 t11 t13 p2eb a2q1 a2q2 a2q3 a2q4 a2q5 a2q6 a2qb1 a2qb2 a2qb3 a2qb4 a2qb5 a2qb6 kradc_subadc size=0.5
 
-.tran 20p 740n
+.tran 20p 940n
 
 .control
 set num_threads=1
@@ -120,7 +120,7 @@ save v(outp) v(outn) v(sump) v(sumn) v(p2e) v(vcm) i(vdda) v(vdda)
 
 * tighten the tolerances for the staircase
 * Adjacent levels differ by about 0.5 mV at the OTA inputs, well inside the default tolerance.
-stop when time > 505n
+stop when time > 705n
 run
 delete all
 option reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17
@@ -129,14 +129,14 @@ let outd = v(outp) - v(outn)
 let ind = v(sumn) - v(sump)
 let outcm = (v(outp) + v(outn)) / 2 - v(vcm)
 let levels = 9
-let first = 18
+let first = 26
 let k = 0
 let vod = vector(levels)
 let vid = vector(levels)
 let cmmax = 0
 
 * read each level 50 ps before p2e falls
-* Level k is sampled in cycle 18 + k, and p2e falls near the end of that cycle.
+* Level k is sampled in cycle 26 + k, and p2e falls near the end of that cycle.
 while k < levels
   let td = 75n + (first + k) * 25n
   meas tran tfall when v(p2e)=0.5 fall=1 td=$&td
@@ -184,8 +184,8 @@ end
 let cm_mv = cmmax * 1000
 echo "output common mode, largest error at the sampling instant: $&cm_mv mV"
 
-meas tran iota avg i(vdda) from=505n to=740n
-meas tran vsupply avg v(vdda) from=505n to=740n
+meas tran iota avg i(vdda) from=705n to=940n
+meas tran vsupply avg v(vdda) from=705n to=940n
 let ota_mw = -iota * vsupply * 1000
 echo "ota_mw = $&ota_mw"
 if span_ok > 0

@@ -17,24 +17,25 @@ XMNA   VCMI  VCMI  ttail VSS sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps
 XMPB1  pb    VBP   VDD  VDD sg13_lv_pmos w=20u l=0.4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMPB2  VBCN  VBCP  pb   VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMNB   VBCN  VBCN  tdrain VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XRDRAIN tdrain ttail VSS rppd w=0.5u l=30.5u b=0
-XRTAIL  ttail  VSS   VSS rppd w=0.5u l=15u b=0   $ about 125 mV at the OTA tail, which keeps the tail saturated
+XRDRAIN tdrain ttail VSS rppd w=0.5u l=32u b=0
+XRTAIL  ttail  VSS   VSS rppd w=0.5u l=11u b=0   $ 100 to 110 mV at the OTA tail with the replicas at 10 uA
 
 * PMOS load replica
 * Low-voltage cascode diode at the OTA load density, so VBP is the gate voltage that the
-* CMFB should settle to. Its sink copies the tail through the same VCMI cascode, because
-* an uncascoded sink ran 15 to 20 mV of gate voltage off at ss_hot.
-XMPP1  pp    VBP   VDD  VDD sg13_lv_pmos w=20u l=0.4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XMPP2  VBP   VBCP  pp   VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMNPC  VBP   VCMI  tp   VSS sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMNP   tp    IBIAS VSS  VSS sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* CMFB should settle to. Six load fingers at 60 uA keep its gate error near 1 mV at one
+* sigma. Every sink uses the 12 um fingers of XMREF, because a 6 um finger sits 20 mV
+* higher in threshold and left each replica 15% short of the OTA density.
+XMPP1  pp    VBP   VDD  VDD sg13_lv_pmos w=120u l=0.4u ng=6 as=40.8p ad=40.8p ps=244.08u pd=244.08u
+XMPP2  VBP   VBCP  pp   VDD sg13_lv_pmos w=60u l=0.3u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
+XMNPC  VBP   VCMI  tp   VSS sg13_lv_nmos w=36u l=0.35u ng=6 as=12.24p ad=12.24p ps=76.08u pd=76.08u
+XMNP   tp    IBIAS VSS  VSS sg13_lv_nmos w=36u l=1u ng=3 as=12.24p ad=12.24p ps=74.04u pd=74.04u
 
 * PMOS cascode bias
-* RLOAD sets the drain-source voltage of every PMOS load to about 130 mV.
-XRLOAD VDD   pc    VSS rppd w=0.5u l=31u b=0
-XMPC   VBCP  VBCP  pc   VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMNCC  VBCP  VCMI  tc   VSS sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMNC   tc    IBIAS VSS  VSS sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* RLOAD sets the drain-source voltage of every PMOS load to about 150 mV at 20 uA.
+XRLOAD VDD   pc    VSS rppd w=0.5u l=15.5u b=0
+XMPC   VBCP  VBCP  pc   VDD sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMNCC  VBCP  VCMI  tc   VSS sg13_lv_nmos w=12u l=0.35u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
+XMNC   tc    IBIAS VSS  VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * start-up
 * VCMI and the replica sinks depend on each other, and both can rest at zero current. Then

@@ -10,3 +10,13 @@ The PMOS load replica's sink first ran at another drain voltage than the referen
 That cascode made a second, zero-current state, and the ss_cold operating point fell into it (the OTA drew
 1 uA). The start-up device XMSU pulls VBP toward VCMI when IBIAS rises toward VDD, and is off in normal
 operation.
+
+The NMOS sinks of the replica branches were 6 um fingers, while the reference XMREF and the OTA tail use
+12 um fingers. In this kit the 6 um finger sits about 20 mV higher in threshold at ss_hot, so each sink
+carried 42% of the reference current instead of half, and every replica ran at 84% of the OTA density. The
+VBP replica then asked for less gate drive than the loads need, and the CMFB nodes settled 13 mV below VBP
+(loop bench, tt). Every sink is now a whole number of 12 um fingers at 20 uA each. The VBCP branch runs at
+20 uA with RLOAD halved, and the VBP replica runs at 60 uA in six load fingers (48 um2, about 1 mV of gate
+error at one sigma against 2.4 mV for the first cut's 8 um2). In the DC scratch deck the CMFB node now
+sits 3 to 5 mV above VBP at tt and ss_hot, where it sat 12 to 14 mV below. The bias draws about 70 uA more
+from VDD.

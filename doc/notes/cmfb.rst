@@ -31,7 +31,7 @@ which is about 1.3 pF for each unit of size. That ratio is about 0.07 in stage 1
 the loop clears the kick at each phase edge. Cc + Cs is kept at the 100 fF a side that the stage-1
 settling allows.
 
-The tail was moved into saturation (about 130 mV drain-source voltage, set by RTAIL in kradc_bias),
+The tail was moved toward saturation (set by RTAIL in kradc_bias),
 because a tail in triode follows the input common mode, and the input pair then forms a second
 common-mode loop through the feedback capacitors that fights the CMFB.
 
@@ -77,17 +77,34 @@ Lower feedback factor with the doubled pair (open)
   Doubling the stage-1 input pair adds about 0.3 pF to each summing node, so beta falls to about 0.09 in
   the loop bench (a low-frequency loop gain of 19.8 dB at tt for an OTA gain near 45 dB). The stage-1
   loop crossover is 73 MHz at tt and 44 MHz at ss_hot, against the 110 MHz that 11 ns of settling needs.
-  A doubled tail under an input pair of the first-cut size, with its own replica, is the next thing to
-  try.
+  With the replicas at the OTA density the stage-1 crossover is 77.6 MHz at tt and 69.8 MHz at ss_hot
+  (loop bench), with 91.8 and 93.0 deg of margin. A doubled tail under an input pair of the first-cut
+  size, with its own replica, is the next thing to try.
 
-Replica gate error (open)
-  In the loop bench at tt the CMFB nodes settle at 0.748 to 0.749 V against a VBP of 0.762 V, so the
-  loads need about 13 mV less gate voltage than the replica gives, and the switched output common modes
-  end 15 mV below VCM at tt and 21 mV below it at ss_cold. The replica devices of kradc_bias are still the first cut's 8 um2, about 2.4 mV of
-  gate error at one sigma, and have not been enlarged to the size that keeps it under 1 mV.
+Replica gate error
+  In the loop bench at tt the CMFB nodes settled at 0.748 to 0.749 V against a VBP of 0.762 V, and the
+  switched output common modes ended 15 mV below VCM at tt and 21 mV below it at ss_cold. The replica
+  sinks were 6 um fingers, which sit about 20 mV higher in threshold than the 12 um fingers of the
+  reference, so every replica ran at 84% of the OTA density (see "Bias replicas"). With whole 12 um
+  fingers in every sink and the VBP replica at six load fingers (48 um2, about 1 mV of gate error at one
+  sigma), the CMFB nodes sit at 0.753 V and the output common modes at 0.6037 to 0.6040 V in the loop
+  bench at tt, and at 0.6030 to 0.6034 V at ss_hot.
 
-Gain at ss_hot (open)
+Stage-1 common-mode offset in the switched circuit (open)
+  The same change raised the stage-1 common mode at the fall of P2E in the settle bench at tt from 15 to
+  16 mV above VCM to 38.6 mV above it (cm1_error_mv 53.36 with the held phases). In the gain bench at
+  ss_hot the stage-1 common mode at the sampling instant lies 20 to 36 mV above VCM. The replica error had
+  been offsetting a positive error of the switched stage-1 CMFB, which the loop bench operating point does
+  not show. The stage-1 CMFB loop crosses at 6.8 MHz (loop bench, tt), so the kick at each phase edge has
+  not died out by the sampling instant, and that is the first thing to check. At ss_hot it crosses at
+  7.0 MHz, against 42 to 62 MHz in stages 2 and 3.
+
+Gain at ss_hot
   With the tail at about 125 mV the least gain over the swing fell from 43.6 dB to 39.6 dB at ss_hot
   (segment centred at -0.33 V), against 40 dB, and the residue spanned only +-0.375 V, so the gain
-  bench printed no figure. At tt it is 44.9 dB. The raised tail takes its headroom from the NMOS cascode
-  at the low output, and the staircase needs about 5% more input to reach +-0.4 V at that corner.
+  bench printed no figure. The raised tail took its headroom from the NMOS cascode at the low output.
+  With the replicas at the OTA density, RTAIL at 11 um, RDRAIN at 32 um and RLOAD at 15.5 um for 20 uA,
+  the gain bench at ss_hot reads 41.69 dB over +-0.382 V (segment centred at -0.33 V). The tail sits
+  where it did before in the DC scratch deck (100 mV at ss_hot, 107 mV at tt), so the cascode headroom
+  came from the corrected replica levels and the longer RDRAIN, not from the tail. See "OTA gain at
+  1.08 V".

@@ -12,8 +12,12 @@ In the first settle bench the supply starts at 0 V, every switch is open, and th
 plates of Cs and the unit-cap bottom plates float in the same way. The benches now start from 0 V with
 every clock low, so those nodes start at ground, and the transient sets them.
 
-The gain bench runs 18 conversions at the default tolerance, because the bias and the output common mode
-take about 300 ns to settle from the ramp, and then tightens the tolerance for nine input levels. It
+The gain bench runs 26 conversions at the default tolerance, because the bias and the output common mode
+take up to 24 clocks to settle from the ramp at ss_cold, and then tightens the tolerance for nine input
+levels. With the bias replicas at the OTA density, the first level at 18 conversions still caught the
+start-up at ss_cold (output common mode 113 mV below VCM, residue -0.238 V where -0.295 V was due, gain
+bench at ss_cold), so no figure was printed. The other eight levels gave at least 41.09 dB. With the first level at 26 conversions the gain bench at ss_cold reads 48.80 dB
+over +-0.394 V. It
 refuses to print ``gain_min_db`` unless the residue spans at least 0.38 V either side.
 
 The loop bench first runs the three stages clocked for 41 conversions. Then it puts every stage in its

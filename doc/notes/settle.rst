@@ -79,11 +79,31 @@ Results
      - 0.4007
      - 19.93
      - 19.53
+   * - ``signoff sim signoff/kradc.toml settle --corner tt``, replicas at the OTA density
+     - 14.13
+     - 14.08 (code 5)
+     - 14.13
+     - 0.4249
+     - 53.36
+     - 60.87
+   * - ``signoff sim signoff/kradc.toml settle --corner ss_hot``, replicas at the OTA density
+     - 15.98
+     - 16.01 (code 5)
+     - 16.01
+     - 0.4135
+     - 39.61
+     - 46.68
 
 Both runs are on the schematic with the stage-1 OTA at size 2, its CMFB closed in both phases and the
 back-end comparators at size 0.5. They took 11 and 14 minutes beside five other simulations on eight cores.
 Read against its value 12.1 ns after the rise of p2, as the first bench read it, the same tt record gives
 11.59 ns, and the post script refuses that window because the residue still moves at its end.
+
+The third run is on the bias replicas at the OTA density (see "Bias replicas"), with the stage-1 OTA
+unchanged. Its stage-1 common mode settles 38.6 mV above VCM in the steady conversions before the steps,
+23 mV higher than before, which is about what the 17 mV rise of the CMFB node against VBP gives through
+the four fifths of the load on that node. The replica error had hidden an offset of the same sign in the
+switched stage-1 CMFB, which is not found yet.
 
 At tt the stage-1 common mode sat 15 to 16 mV above VCM in the steady conversions before the steps. In the
 held phase of the overdrive case (code 5) it rose to 46 mV and then took several clocks to come back, 38
