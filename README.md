@@ -77,8 +77,18 @@ make check   # signoff run signoff/kradc.toml
 `.ci/run` builds the d_cosim library from source, runs `make test`, runs `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
 
-Other targets: `make corners` (the adc bench at every corner), `make mc` (three mismatch draws at tt) and
-`make bridge1ns` (the adc bench at tt with 1 ns bridge delays).
+Other targets: `make corners` (the adc bench at every corner), `make mc` (three mismatch draws at tt),
+`make bridge1ns` (the adc bench at tt with 1 ns bridge delays) and `make stages CORNER=tt` (one adc run
+decoded stage by stage with model/stages.py, doc/notes/stage_decoder.rst).
+
+## Bias input
+
+IBIAS takes 20 uA from a current source on VDD. Running, the pin sits at 0.31 V at tt and 0.38 V at
+ss_cold, so any source with 0.7 V of compliance below VDD serves. The source must also be able to pull
+IBIAS up toward VDD while the block is still at zero current, because the start-up device turns on only
+when IBIAS rises above VCMI by a threshold. A resistor from VDD can leave the block at zero current at
+ss_cold (design review F3, doc/design_review.rst). Every bench feeds IBIAS from a kit PMOS mirror on the ramped supply
+(benches/bias_source.inc), which delivers 20.3 uA at tt and 19.1 uA at ss_cold into the running block.
 
 ## Blocks
 
@@ -89,10 +99,10 @@ Each block is one SPICE file in `cells/`. The leaf cells are listed in `signoff/
 |---|---|---|
 | kradc_boot | bootstrapped input switch, one per side | one boosted gate drives a switch for each unit cap |
 | kradc_calmux | calibration tap switches with their p2 phase latches | drives RUN, which enables the input switches |
-| kradc_ota | telescopic OTA, NMOS input, switched-capacitor CMFB | one cell for all three stages |
+| kradc_ota | telescopic OTA, NMOS input, switched-capacitor CMFB closed in both phases | `size` 2 in stage 1, 1 in the back end |
 | kradc_bias | bias from the 20 uA bench current, with the VCMI replica | self-biased through VCMI, with a start-up device |
-| kradc_cmp | StrongARM with two input pairs | Q = QB = 0 while its clock is low |
-| kradc_ladder | 16 rppd segments of about 51 ohm, 2 pF on each used tap | 0.49 mA from the references |
+| kradc_cmp | StrongARM with two input pairs | Q = QB = 0 while its clock is low, back end at `size` 0.5 |
+| kradc_ladder | 16 rppd segments of about 25 ohm, 1 pF on each used tap | about 1 mA from the references |
 | kradc_clkgen | non-overlapping phases from sg13g2 gates | P1 P1E P2 P2E and complements, CK1, DCLK |
 | kradc_daclogic | stage-1 DAC drive with the force latches and mux | sg13g2 gates |
 | kradc_dacdrive | back-end DAC drive | sg13g2 gates |
