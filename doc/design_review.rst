@@ -159,9 +159,10 @@ stage code and residue. Each fault below was seen in those files or runs.
    * - F9
      - 'XSPICE time is behind vtime' appeared during the reset hold at ss_cold and ss_hot.
      - minor
-     - The adc post script fails when the message appears at or after reset release.
-     - tests/test_measure.py, adc bench. The cause of the rejected steps during the hold is not removed
-       yet.
+     - The adc post script fails when the message appears at or after reset release. With the node shunt
+       and the usual truncation tolerance of F7, the whole-converter runs at tt and ss_cold printed no
+       such message at all, but which change removed the rejected step was not isolated.
+     - tests/test_measure.py, adc bench at every corner.
    * - F10
      - The calmux bench used a stand-in ladder and the ladder bench loaded the taps with stage 1 alone,
        and stream_failures had no row.
@@ -201,8 +202,8 @@ Review of the changes
      - The common-mode error is the replica's gate error over the CMFB devices' share of the load current,
        21 to 28 mV with a quarter share and a tail in triode.
      - serious
-     - Four fifths of each load under the CMFB and the tail in saturation. The replica devices are not
-       enlarged yet.
+     - Four fifths of each load under the CMFB, the tail in saturation, and a load replica of 48 um2
+       whose sinks match the OTA's finger width (about 1 mV of gate error at one sigma).
      - cm_error_mv and settle_cm_mv.
    * - G3
      - A doubled stage-1 tail under the first-cut pair ran 18% short on the shared replica.

@@ -45,6 +45,7 @@ current and a short record all fail, and that a clean settle reads its clock.
 Run time
 --------
 
-The 48-clock run of the whole macro did not finish within the bench's 45-minute limit at tt
+The 48-clock run of the whole macro did not finish within a 45-minute limit at tt
 (``signoff sim signoff/kradc.toml startup --corner tt``, beside five other simulations on eight cores),
-and the 32-clock run of the first bench came near that limit in CI. The bench needs about 90 minutes.
+before the whole-converter decks took the node shunt and the usual truncation tolerance (run_time.rst).
+The bench's limit is now 90 minutes, and the time each corner takes in CI is in the CI log.
