@@ -34,6 +34,13 @@ The blocks follow the plan's table, with these changes.
        The back-end input and reset switches are a quarter size and the top-plate switches half size,
        to take load off the residue and summing nodes.
    * - kradc_ota
-     - One cell for all three stages.
-     - Stages 2 and 3 could use smaller OTAs. The same cell keeps the first cut simple, and each draws
-       0.23 mW at tt (gain bench), inside the plan's budget for the three.
+     - One cell for all three stages, with parameters ``size`` (2 in stage 1, 1 in stages 2 and 3) and
+       ``cside`` (the side of Cc and Cs, 50 fF in stage 1 and 40 fF in the back end).
+     - Stage 1 gets twice the current at the same densities, so the shared replica in kradc_bias sets the
+       levels of both sizes. The stage-1 OTA draws 0.46 mW at tt (gain bench).
+   * - kradc_cmp, kradc_subadc, kradc_flash
+     - A ``size`` parameter that scales the input pairs, 1 for stage 1 and 0.5 for sub-ADCs 2 and 3 and
+       the flash.
+     - Half-size back-end comparators halve the gate load that six comparators put on each residue line.
+       The plan places their larger offset inside the residue budget once the common mode holds, which
+       the budget bench does not show yet (residue_budget.rst).
