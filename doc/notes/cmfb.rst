@@ -108,3 +108,14 @@ Gain at ss_hot
   where it did before in the DC scratch deck (100 mV at ss_hot, 107 mV at tt), so the cascode headroom
   came from the corrected replica levels and the longer RDRAIN, not from the tail. See "OTA gain at
   1.08 V".
+
+Common mode lost at ss_cold after the replica change (open)
+  The clean-clone CI run after the load replica was enlarged and its sinks matched to the OTA's finger
+  width met convert_typ at tt for the first time (1.93 LSB peak), but at ss_cold the whole converter lost
+  its common modes: every stage sat 0.51 to 0.53 V from VCM at the next stage's sampling instant, the
+  fitted stage gains fell to 3.31, 2.61 and 2.95, and the peak error reached 12.9 LSB (adc bench,
+  ss_cold). In the same run the loop bench found no crossover in stage 3 at ss_cold after its 41
+  conversions, and the startup bench stopped with 'timestep too small' at 38 ns, during the supply ramp.
+  The gain bench, which starts its staircase after 26 conversions, gave 48.8 dB at ss_cold, so the OTA
+  works there once it is biased. The bias block's start-up at 1.08 V and -40 C with the larger replica is
+  the first suspect, and it has not been run alone yet.

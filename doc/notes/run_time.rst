@@ -64,3 +64,14 @@ touches. The whole-converter decks set ``xtrtol=7``, which keeps ngspice's usual
 300 ns of the adc deck at tt it cut the timepoints from 3607 to 1701 and the run time from 377 s to 222 s.
 The stage-1 residues at the stage-2 sampling instants of the same run moved by at most 0.7 mV once the
 start-up had settled (0.06 LSB at the input).
+
+Mismatch draw 3 stops in the ramp (open)
+----------------------------------------
+
+In the clean-clone CI run, the third mismatch draw of the adc bench at tt stopped with 'timestep too
+small' at 26 ns, while the supply was still ramping, and the startup bench at ss_cold stopped the same way
+at 38 ns. The first 60 ns of draw 3 were rerun from the CI run's own deck: with both settings above it
+stops at 26 ns, without the shunt or without ``xtrtol`` it runs through, with ``xtrtol=5`` or a
+10 Gohm shunt it runs through too, and ``itl4=40`` does not help. So the failure sits on a knife edge of
+the step control during the ramp rather than in one setting, and its cause is not found yet. Until it is,
+the mismatch rows carry only two of their three draws.
