@@ -160,8 +160,9 @@ stage code and residue. Each fault below was seen in those files or runs.
      - 'XSPICE time is behind vtime' appeared during the reset hold at ss_cold and ss_hot.
      - minor
      - The adc post script fails when the message appears at or after reset release. With the node shunt
-       and the usual truncation tolerance of F7, the whole-converter runs at tt and ss_cold printed no
-       such message at all, but which change removed the rejected step was not isolated.
+       and the usual truncation tolerance of F7, the CI runs at tt, ss_cold and ss_hot printed no such
+       message, but the run at ff_cold printed it 95 times after reset release and is refused. The cause
+       is not removed yet (doc/notes/run_time.rst).
      - tests/test_measure.py, adc bench at every corner.
    * - F10
      - The calmux bench used a stand-in ladder and the ladder bench loaded the taps with stage 1 alone,

@@ -75,3 +75,13 @@ stops at 26 ns, without the shunt or without ``xtrtol`` it runs through, with ``
 10 Gohm shunt it runs through too, and ``itl4=40`` does not help. So the failure sits on a knife edge of
 the step control during the ramp rather than in one setting, and its cause is not found yet. Until it is,
 the mismatch rows carry only two of their three draws.
+
+Rejected steps behind the logic at ff_cold (open)
+-------------------------------------------------
+
+In the same CI run the adc bench at ff_cold logged 'XSPICE time is behind vtime' 95 times after reset
+release, first at 785 ns, and its post script refused the run, so cal_clocks, convert and residual_lsb
+have no figure there. The runs at tt, ss_cold and ss_hot logged none. The likely cause is the larger
+truncation tolerance, which lets ngspice take longer steps that it then rejects, and at ff_cold's fast
+edges some of those steps end after the logic has already run. This is not shown yet. Restoring trtol=1 for ff_cold alone, or a smaller largest step
+around the clock edges, are the next things to try. Neither has been run.

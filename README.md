@@ -30,36 +30,58 @@ Verilator.
 ## Results
 
 No layout is drawn yet. Rows that are not met yet, and parts not built yet, are listed in
-`signoff/pending`.
+`signoff/pending`, each with its figure and reason.
 
-Every figure is from the schematic, with estimated wire loads, in the run named beside it. The runs are
-`signoff sim signoff/kradc.toml BENCH --corner CORNER` on the state of this commit's circuits, except
-where a row says otherwise; `signoff run signoff/kradc.toml` in CI repeats them all.
+Every figure below is from the schematic, with estimated wire loads, in the clean-clone `.ci/run` of this
+commit (`signoff run signoff/kradc.toml`). You repeat one with `signoff sim signoff/kradc.toml BENCH
+--corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| convert_typ, convert: peak error of the 32-sample sine | 2 LSB | 2.56 (unmet) | 7.17 (unmet) | 1.80 | 2.97 (unmet) | adc |
-| residual_lsb: sine-fit residual | 0.5 LSB rms | 1.22 (unmet) | 2.61 (unmet) | 0.87 (unmet) | 1.58 (unmet) | adc |
-| residual_mismatch_lsb: three mismatch draws at tt | 0.5 LSB rms | 1.24 to 1.32 (unmet) | | | | adc, `--samples 3` |
-| cal_clocks: reset release to CAL_DONE | 64 clocks | 56 | 56 | 56 | 56 | adc |
-| power_mw: VDD power while converting | 4 mW | 1.18 | | | | adc |
-| settle_ns: stage-1 residue to 0.1% | 11 ns | 11.81 (unmet) | 11.38 (unmet) | 11.29 (unmet) | 11.92 (unmet) | settle |
+| convert_typ, convert: peak error of the 32-sample sine | 2 LSB | 1.93 | 12.90 (unmet) | 2.69 (unmet) | refused (unmet) | adc |
+| residual_lsb: sine-fit residual | 0.5 LSB rms | 0.74 (unmet) | 7.36 (unmet) | 1.07 (unmet) | refused (unmet) | adc |
+| residual_mismatch_lsb: three mismatch draws at tt | 0.5 LSB rms | 0.85 in draw 2, draw 1 timed out, draw 3 stopped (unmet) | | | | adc, `--samples 3` |
+| gain: fitted amplitude over the 114 LSB due | 0.85 to 1.05 | 0.871 | 0.768 (unmet) | 0.831 (unmet) | refused (unmet) | adc |
+| cm_error_mv: output common mode from VCM at the next stage's sampling | 10 mV | 80 (unmet) | 534 (unmet) | 77 (unmet) | refused (unmet) | adc |
+| cal_clocks: reset release to CAL_DONE | 64 clocks | 56 | 56 | 56 | refused (unmet) | adc |
+| power_mw: VDD power while converting | 4 mW | 1.48 | | | | adc |
+| settle_ns: stage-1 residue to 0.1% of the settled value | 11 ns | 13.50 (unmet) | refused (unmet) | 16.01 (unmet) | 11.22 (unmet) | settle |
+| settle_cm_mv: stage-1 common mode where stage 2 samples | 10 mV | 51 (unmet) | refused (unmet) | 40 (unmet) | 63 (unmet) | settle |
 | offset_sigma_mv: stage-1 comparator, 40 draws | 12 mV | 6.06 | | | | offset, `--samples 40` |
-| ota_gain_db: least gain over +-0.4 V | 40 dB | 47.6 | 49.3 | 43.6 | 50.8 | gain |
-| dm_phase_margin_deg | 60 deg | 89.0 | 78.5 | 89.9 | 87.9 | loop |
-| cm_phase_margin_deg | 45 deg | 110.0 | 111.6 | 112.1 | 107.9 | loop |
-| startup_clocks: OTA common modes within 5 mV, bootstrap caps within 1% | 32 clocks | 19 | 24 | 24 | 16 | startup |
+| ota_gain_db: least gain over +-0.4 V | 40 dB | 47.5 | 48.8 | 42.0 | 51.0 | gain |
+| dm_phase_margin_deg | 60 deg | 91.9 | no crossover (unmet) | 93.0 | 91.1 | loop |
+| cm_phase_margin_deg | 45 deg | 93.3 | no crossover (unmet) | 91.1 | 94.5 | loop |
+| startup_clocks: common modes within 5 mV of VCM, bootstrap caps and bias current within 1% | 32 clocks | no settle (unmet) | stopped (unmet) | no settle (unmet) | no settle (unmet) | startup |
+| residue_budget_v: worst inner residue at 3 sigma | 0.4 V | 0.439 (unmet) | 0.429 (unmet) | 0.429 (unmet) | 0.457 (unmet) | budget |
+| sample_skew_ps: stage-1 comparators' sampling instant after the fall of P1E | +-50 ps | 22.2 | no figure (unmet) | no figure (unmet) | 20.6 | aperture |
+| ladder_kickback_mv: tap disturbance left at the next sampling edge | 0.1 mV | 0.023 | 0.023 | 0.034 | 0.016 | ladder |
+| gap12_ns, gap21_ns: non-overlap gaps with the macro's phase loads | 0.25 ns | 0.370, 0.381 | 0.590, 0.609 | 0.587, 0.602 | 0.244 (unmet), 0.251 | clkgen |
 
-The adc figures come from the clean-clone `.ci/run` of this commit's circuits (`signoff run
-signoff/kradc.toml`, 28-clock reset hold, 0.5 ns step, reltol 2e-3). At tt they equal those of the earlier
-runs at a 0.2 ns step and reltol 1e-3 in peak error, residual and cal_clocks, and power differs by 0.001 mW (doc/notes/bridge_delay.rst). The settle and startup figures come from the same CI run. The model rows (sndr_db, model_gap_lsb) and
-the logic bench and flow rows are not built yet.
+"refused" means that the post script stopped on the record. At ff_cold the adc run logged 95 steps that
+ngspice rejected after the logic had advanced, from 785 ns on, after reset release, so its codes can't be
+trusted. At ss_cold the held residue of the settle bench was still moving by 61 mV in its last 10 ns. "no settle" means that a common mode was still more
+than 5 mV from VCM at the end of the 48-clock start-up run (18 mV at tt, 10 mV at ss_hot, 28 mV at
+ff_cold), and "stopped" that the run ended with 'timestep too small' during the supply ramp. At ss_cold
+every stage lost its common mode in this cell state (doc/notes/cmfb.rst), which is behind every ss_cold
+miss above. The stage decoder splits the tt error by stage (doc/notes/converter_error.rst).
+
+The gain row holds the gain error that the calibration leaves. Its bound keeps the -1 dBFS sine above
+45 dB of SNDR in the plan's error budget at 0.85, and keeps the sine's peaks inside the code range with
+5% to spare at 1.05.
+
+CI took 101 minutes on this machine, because the first draw of the adc mismatch run held it until its
+100-minute time-out. That time-out is now 60 minutes, and the other adc runs took under 40 minutes each.
+The 30-minute aim is unmet. The first 120 ns of the adc deck now take as long at ss_cold as at tt
+(doc/notes/run_time.rst).
 
 After reset release the macro calibrates in 56 clocks. Hold RST_N low for at least 28 clocks after the
-supply is in range: that is the worst measured start-up (24 clocks at ss_cold and ss_hot) plus 4.
+supply is in range. That was the worst start-up of the first cut (24 clocks at ss_cold and ss_hot) plus
+4, and the start-up of the present cells is not yet measured to the 5 mV band.
 
 The project's own rows (switch resistance, clock gaps, comparator decision time, calibration settling,
-ladder kickback and the zero-input code of the correction) are listed in `signoff/kradc.toml`.
+ladder kickback, sampling skew, the code streams and the zero-input code of the correction) are listed
+in `signoff/kradc.toml`. The model rows (sndr_db, model_gap_lsb) and the logic bench and flow rows are
+not built yet.
 
 ## Use
 
