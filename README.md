@@ -32,8 +32,8 @@ Verilator.
 No layout is drawn yet. Rows that are not met yet, and parts not built yet, are listed in
 `signoff/pending`, each with its figure and reason.
 
-Every figure below is from the schematic, with estimated wire loads, in the clean-clone `.ci/run` of this
-commit (`signoff run signoff/kradc.toml`). You repeat one with `signoff sim signoff/kradc.toml BENCH
+Every figure below is from the schematic, with estimated wire loads, in a clean-clone `.ci/run` of this
+commit's circuits and benches (`signoff run signoff/kradc.toml`). You repeat one with `signoff sim signoff/kradc.toml BENCH
 --corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
