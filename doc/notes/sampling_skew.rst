@@ -59,3 +59,12 @@ Bias during the clock benches
 The clkgen and aperture benches ramp the supply and the bias source over 2 ns. The bias takes over 100 ns
 to start from such a ramp, so VCMI is still near 0.1 V at the measured edges (printed as vcmi_v). The
 top-plate switches on P1E then carry more channel charge than they will with the bias running.
+
+Open after the clean-clone CI run
+---------------------------------
+
+The aperture bench gave no sample_skew_ps at ss_cold and ss_hot in the clean-clone CI run, because 11 of
+its decisions were left at mid-rail on the ramp search, and the bench prints nan then, as it must. Its
+cause is not found yet. In the same run the clock bench, now loaded with the macro's own phase loads,
+gave gap12_ns of 0.244 ns at ff_cold against 0.25 ns (0.37 to 0.59 ns elsewhere). The larger CK1 driver
+and the real loads are the likely cause. Neither has a fix yet, and both rows are on the pending list.
