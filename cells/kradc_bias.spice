@@ -39,9 +39,12 @@ XMNC   tc    IBIAS VSS  VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24
 
 * start-up
 * VCMI and the replica sinks depend on each other, and both can rest at zero current. Then
-* IBIAS rises toward VDD and this device pulls VBP toward VCMI, which starts the PMOS
-* sources. Running, IBIAS sits below VCMI and the device is off.
+* IBIAS rises toward VDD, XMSU pulls VBP toward VCMI, which starts the PMOS sources, and
+* XMSUC lifts VCMI, which opens the VBCP sink. Without XMSUC, VBCP stayed near VDD until
+* leakage opened its sink, 700 ns after the ramp at ss_cold. Running, IBIAS sits 0.14 to
+* 0.16 V below VCMI and both devices are off.
 XMSU   VBP   IBIAS VCMI VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSUC  VDD   IBIAS VCMI VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * decoupling
 XCBN   VBN   VSS  cap_cmim w=20u l=20u

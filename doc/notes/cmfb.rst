@@ -109,13 +109,26 @@ Gain at ss_hot
   came from the corrected replica levels and the longer RDRAIN, not from the tail. See "OTA gain at
   1.08 V".
 
-Common mode lost at ss_cold after the replica change (open)
+Common mode lost at ss_cold: bias start-up
   The clean-clone CI run after the load replica was enlarged and its sinks matched to the OTA's finger
   width met convert_typ at tt for the first time (1.93 LSB peak), but at ss_cold the whole converter lost
   its common modes: every stage sat 0.51 to 0.53 V from VCM at the next stage's sampling instant, the
   fitted stage gains fell to 3.31, 2.61 and 2.95, and the peak error reached 12.9 LSB (adc bench,
-  ss_cold). In the same run the loop bench found no crossover in stage 3 at ss_cold after its 41
-  conversions, and the startup bench stopped with 'timestep too small' at 38 ns, during the supply ramp.
-  The gain bench, which starts its staircase after 26 conversions, gave 48.8 dB at ss_cold, so the OTA
-  works there once it is biased. The bias block's start-up at 1.08 V and -40 C with the larger replica is
-  the first suspect, and it has not been run alone yet.
+  ss_cold). The loop bench found no crossover in stage 3 there, and the startup bench stopped with
+  'timestep too small' at 38 ns.
+
+  The cause was the start-up of kradc_bias. Run alone from a 50 ns ramp through the bench mirror at
+  ss_cold, the block sat from 100 to 600 ns with IBIAS at VDD, VBP and VCMI both near 0.28 V and VBCP
+  near 0.7 V. The start-up device had pulled VBP down to VCMI, but the sink of the VBCP diode is gated by
+  VCMI, and VCMI is charged only through the cascode that VBCP drives, so the two waited on each other
+  until leakage opened the sink. It settled 709 ns after the start of the ramp, against 144 to 229 ns
+  at the other corners. A second start-up device, XMSUC, now lifts VCMI from VDD while IBIAS is high.
+  Running, IBIAS sits 0.14 to 0.16 V below VCMI, so it is off, and the settled bias voltages are the
+  same to 1 mV. VCMI comes within 5 mV of its final value 199 ns after the start of the ramp at ss_cold
+  (153 ns at tt, 182 ns at ss_hot, 130 ns at ff_cold).
+
+  With that change alone, the adc bench at ss_cold holds every common mode (60, 46 and 46 mV from VCM
+  in stages 1, 2 and 3, against 534 mV before), and gives 3.69 LSB peak, 1.25 LSB rms, a gain of 0.823
+  and 56 calibration clocks. The startup bench at ss_cold now runs through the ramp and settles in 31
+  clocks (``signoff sim signoff/kradc.toml adc startup --corner ss_cold``, cells at commit 54df743 with
+  XMSUC added).
