@@ -194,6 +194,22 @@ Vcn3 hcn3 outn3 0
 Rcp3 hcp3 xota3.cmfb 1T
 Rcn3 hcn3 xota3.cmfb 1T
 
+* hold the bias at its switched values
+* The bias block has a second, zero-current solution, and at ss_cold the operating point fell
+* into a state with the output common modes near 0.36 V. For the operating point and the ac
+* runs its five outputs are held at the transient's last values through 1 kohm, which moves
+* none of them while the block runs.
+Vhbn hbn 0 0
+Rhbn hbn vbn 1T
+Vhbcn hbcn 0 0
+Rhbcn hbcn vbcn 1T
+Vhbcp hbcp 0 0
+Rhbcp hbcp vbcp 1T
+Vhbp hbp 0 0
+Rhbp hbp vbp 1T
+Vhcmi hcmi 0 0
+Rhcmi hcmi vcmi 1T
+
 * common-mode loop kill
 * Each capacitor is near zero while the loop runs and 1 F when the loop is killed. With the
 * load gates held, the output common-mode impedance is the dead-loop one of Blackman's
@@ -226,6 +242,9 @@ meas tran sp3 find v(sump3) at=1034.4n
 meas tran sn3 find v(sumn3) at=1034.4n
 meas tran sc3 find v(xota3.cmfb) at=1034.4n
 meas tran oc3 find ocm3 at=1034.4n
+foreach b vbn vbcn vbcp vbp vcmi
+  meas tran held_$b find v($b) at=1034.4n
+end
 set sp1 = "$&sp1"
 set sn1 = "$&sn1"
 set sp2 = "$&sp2"
@@ -248,7 +267,15 @@ foreach src vsba vseba vaa vsbb vsebb vab
   alter $src dc = $vfull
 end
 
-* hold those values through 100 Mohm
+* hold those values through 100 Mohm, and the bias through 1 kohm
+alter vhbn dc = $&held_vbn
+alter vhbcn dc = $&held_vbcn
+alter vhbcp dc = $&held_vbcp
+alter vhbp dc = $&held_vbp
+alter vhcmi dc = $&held_vcmi
+foreach b bn bcn bcp bp cmi
+  alter rh$b resistance = 1k
+end
 foreach n 1 2 3
   alter rhp$n resistance = 100Meg
   alter rhn$n resistance = 100Meg

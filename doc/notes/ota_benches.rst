@@ -31,3 +31,12 @@ A differential or CMFB loop whose gain never reaches 1 prints no margin, so its 
 taken out of kradc_ota in a copy of the tt deck, every CMFB loop stayed under 1 and neither figure was
 printed. The common-mode loop through the feedback capacitors and the input pair stays 9 to 24 dB under
 1 now that the tail is saturated, so it adds to ``cm_pm_deg`` only where it crosses.
+
+The bias block has a second solution at zero current. At ss_cold the loop bench's held operating point
+fell back to ngspice's transient operating point and landed in a state with the output common modes at
+0.36 to 0.37 V and every CMFB node below 50 mV, so no loop reached 1 and both margin rows had no figure
+(the "no crossover" of the clean-clone CI run). The bench now also holds VBN, VBCN, VBCP, VBP and VCMI at
+their transient values through 1 kohm for the operating point and the ac runs. At ss_cold the held
+common modes are then 0.600 to 0.601 V, as in the switched run, and the margins are 92.4 deg
+(differential) and 78.5 deg (common mode), ``signoff sim signoff/kradc.toml loop --corner ss_cold`` on
+the cells with the bias start-up change.

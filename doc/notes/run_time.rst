@@ -81,7 +81,14 @@ Rejected steps behind the logic at ff_cold (open)
 
 In the same CI run the adc bench at ff_cold logged 'XSPICE time is behind vtime' 95 times after reset
 release, first at 785 ns, and its post script refused the run, so cal_clocks, convert and residual_lsb
-have no figure there. The runs at tt, ss_cold and ss_hot logged none. The likely cause is the larger
-truncation tolerance, which lets ngspice take longer steps that it then rejects, and at ff_cold's fast
-edges some of those steps end after the logic has already run. This is not shown yet. Restoring trtol=1 for ff_cold alone, or a smaller largest step
-around the clock edges, are the next things to try. Neither has been run.
+have no figure there. The runs at tt, ss_cold and ss_hot logged none.
+
+Two runs at ff_cold after the bias start-up change show the pattern (``signoff sim signoff/kradc.toml adc
+--corner ff_cold``). The rejections come once a clock, from the first clock after reset release, each
+0.42 to 0.44 ns after the rising edge of CLK, where DCLK crosses the bridge threshold, and each backs the
+analog time up by about 1 ps behind the logic. With ``xtrtol=5`` in place of 7 the same rejections came
+at the same instants, nine between reset release and 975 ns with either setting, so the larger
+truncation tolerance is not their cause. The step that carries DCLK across the threshold is
+the one with every phase edge of the converter in it, and at ff_cold's fast edges it is rejected after
+the logic has been run to its end. Still open: moving the logic's input event off the phase edges (a
+delayed copy of DCLK at the bridge), or a breakpoint at each DCLK crossing.
