@@ -6,7 +6,7 @@ CONFIG := signoff/kradc.toml
 COSIM := build/cosim/kradc_cal_cosim.so
 RTL := rtl/kradc_cal_cosim.v rtl/kradc_cal.sv
 
-.PHONY: all cosim typ corners mc bridge1ns stages test check clean
+.PHONY: all cosim typ corners mc bridge1ns stages layout test check clean
 
 all: cosim
 
@@ -36,6 +36,23 @@ CORNER ?= tt
 stages: cosim
 	$(SIGNOFF) sim $(CONFIG) adc --corner $(CORNER) --samples 0 --out build/stages/$(CORNER)
 	$(PYTHON) model/stages.py build/stages/$(CORNER)/spec/adc/$(CORNER)
+
+# the block benches at the crossed corners, about three hours on two cores and not run by CI
+.PHONY: crossed
+crossed:
+	$(PYTHON) benches/crossed.py
+
+# the stage-1 MDAC core, drawn with the kit's PCells
+PYTHON_EXE ?= python3
+layout: build/gds/kradc_mdac1_core.gds
+
+build/gds/kradc_mdac1_core.gds: layout/kradc_mdac1_core.py
+	$(PYTHON_EXE) layout/kradc_mdac1_core.py $@
+
+# the committed picture of the core, redrawn from the GDS
+.PHONY: layout-png
+layout-png: build/gds/kradc_mdac1_core.gds
+	$(PYTHON_EXE) doc/mdac1_core_layout.py $< doc/mdac1_core_layout.png
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

@@ -95,8 +95,27 @@ XLA3B6 a3qb6 0 cparasitic c=11f
 * idle calibration mux on the stage-1 taps, its outputs on the sampling capacitors
 Vlo lo_src 0 0
 Rlo lo_src lo 1k
-XCM vdd 0 t3 t5 t7 t9 t11 t13 bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4
+XCM vdd 0 t3 t5 t7 t9 t11 t13 sidep siden samp sampb
 + lo lo lo lo lo lo lo p1 p2 run kradc_calmux
+XPP vdd sidep samp sampb bp1 bp2 bp3 bp4 plates
+XPN vdd siden samp sampb bn1 bn2 bn3 bn4 plates
+XWS samp 0 cparasitic c=10f
+XWB sampb 0 cparasitic c=10f
+
+* place the plate switches of one side as kradc_mdac1_core draws them
+.subckt plates vdd side samp sampb o1 o2 o3 o4
+XNO1 side samp o1 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPO1 side sampb o1 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XNO2 side samp o2 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPO2 side sampb o2 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XNO3 side samp o3 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPO3 side sampb o3 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XNO4 side samp o4 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPO4 side sampb o4 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XWS side 0 cparasitic c=20f
+.ends
+
+* load each plate with its unit capacitor
 XCP1 bp1 0 cap_cmim w=6.27u l=6.27u
 XCP2 bp2 0 cap_cmim w=6.27u l=6.27u
 XCP3 bp3 0 cap_cmim w=6.27u l=6.27u

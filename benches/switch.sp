@@ -33,8 +33,25 @@ Rcta levh cta 50
 Rctb ctbs ctb 50
 Vctb ctbs lev 0
 Vtap tap 0 0.6
-XCM vdd 0 cta tap tap tap tap tap ctb ctp2 ctp3 ctp4 ctn1 ctn2 ctn3 ctn4
+XCM vdd 0 cta tap tap tap tap tap sidep siden samp sampb
 + on off off off off off on on on mrun kradc_calmux
+XPP vdd sidep samp sampb ctb ctp2 ctp3 ctp4 plates
+XPN vdd siden samp sampb ctn1 ctn2 ctn3 ctn4 plates
+XWS samp 0 cparasitic c=10f
+XWB sampb 0 cparasitic c=10f
+
+* place the plate switches of one side as kradc_mdac1_core draws them
+.subckt plates vdd side samp sampb o1 o2 o3 o4
+XNO1 side samp o1 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPO1 side sampb o1 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XNO2 side samp o2 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPO2 side sampb o2 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XNO3 side samp o3 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPO3 side sampb o3 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XNO4 side samp o4 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XPO4 side sampb o4 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XWS side 0 cparasitic c=20f
+.ends
 
 * start the clocks in p2 (50 ohm, 80 ps edges)
 Vp1 p1s 0 PULSE(0 {vdd} 0.9n 80p 80p 12.02n 25n)
@@ -47,11 +64,17 @@ Rp2 p2s p2 50
 Rp2b p2bs p2b 50
 
 * run the input switch at five levels
+* The four sampling devices and their gate wire estimate are copied from kradc_mdac1_core.
 * Each bottom plate is driven to the far reference during p2, as the DAC does, and takes
 * +50 uA in the second p1 and -50 uA in the third, so the path resistance is the
 * difference of the two drops over 100 uA.
 .subckt bootcell vdd in p1 p1b p2 p2b far
-XB vdd 0 in o1 o2 o3 o4 p1 p1b vdd kradc_boot
+XB vdd 0 in gate p1 p1b vdd kradc_boot
+XS1 o1 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XS2 o2 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XS3 o3 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XS4 o4 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XWG gate 0 cparasitic c=10f
 XC1 o1 0 cap_cmim w=6.3u l=6.3u
 XC2 o2 0 cap_cmim w=6.3u l=6.3u
 XC3 o3 0 cap_cmim w=6.3u l=6.3u
@@ -120,11 +143,11 @@ echo "running the input switch at five input levels"
 save vdd p1 in0 in1 in2 in3 in4
 + x0.o1 x0.o2 x0.o3 x0.o4 x1.o1 x1.o2 x1.o3 x1.o4 x2.o1 x2.o2 x2.o3 x2.o4
 + x3.o1 x3.o2 x3.o3 x3.o4 x4.o1 x4.o2 x4.o3 x4.o4
-+ x0.xb.gate x0.xb.top x0.xb.bot x0.xb.ctrl x0.xb.mid x0.xb.on x0.xb.onb x0.xb.onbd
-+ x1.xb.gate x1.xb.top x1.xb.bot x1.xb.ctrl x1.xb.mid x1.xb.on x1.xb.onb x1.xb.onbd
-+ x2.xb.gate x2.xb.top x2.xb.bot x2.xb.ctrl x2.xb.mid x2.xb.on x2.xb.onb x2.xb.onbd
-+ x3.xb.gate x3.xb.top x3.xb.bot x3.xb.ctrl x3.xb.mid x3.xb.on x3.xb.onb x3.xb.onbd
-+ x4.xb.gate x4.xb.top x4.xb.bot x4.xb.ctrl x4.xb.mid x4.xb.on x4.xb.onb x4.xb.onbd
++ x0.gate x0.xb.top x0.xb.bot x0.xb.ctrl x0.xb.mid x0.xb.on x0.xb.onb x0.xb.onbd
++ x1.gate x1.xb.top x1.xb.bot x1.xb.ctrl x1.xb.mid x1.xb.on x1.xb.onb x1.xb.onbd
++ x2.gate x2.xb.top x2.xb.bot x2.xb.ctrl x2.xb.mid x2.xb.on x2.xb.onb x2.xb.onbd
++ x3.gate x3.xb.top x3.xb.bot x3.xb.ctrl x3.xb.mid x3.xb.on x3.xb.onb x3.xb.onbd
++ x4.gate x4.xb.top x4.xb.bot x4.xb.ctrl x4.xb.mid x4.xb.on x4.xb.onb x4.xb.onbd
 tran 10p 77n
 
 * define min and max functions
@@ -166,7 +189,7 @@ echo "boot_r_var_ohm = $&rvar"
 * check gate-source and gate-drain stress of every device
 let vox = 0
 foreach i 0 1 2 3 4
-  let gate = x{$i}.xb.gate
+  let gate = x{$i}.gate
   let top = x{$i}.xb.top
   let bot = x{$i}.xb.bot
   let ctrl = x{$i}.xb.ctrl
@@ -208,7 +231,7 @@ echo "boot_recharge_ns = $&trec_ns"
 * time the gate fall to the input level
 let toff = 0
 foreach i 0 1 2 3 4
-  let lift = x{$i}.xb.gate-v(in$i)
+  let lift = x{$i}.gate-v(in$i)
   let tdown = 1
   meas tran tdown when lift=0 fall=1 from=37.9n
   let toff = larger(toff, tdown-38.04n)

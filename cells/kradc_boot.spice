@@ -1,5 +1,5 @@
 * kradc bootstrapped input switch
-.subckt kradc_boot VDD VSS IN OUT1 OUT2 OUT3 OUT4 P1 P1B EN
+.subckt kradc_boot VDD VSS IN GATE P1 P1B EN
 
 * gate the phase with the enable
 XENB ENB EN VDD VSS sg13g2_inv_1
@@ -13,7 +13,7 @@ XDEL0 ONBD0 ONB VDD VSS sg13g2_buf_1
 XDEL1 ONBD ONBD0 VDD VSS sg13g2_buf_1
 
 * store the boost
-XCB TOP BOT cap_cmim w=28u l=28u                                           $ 1.2 pF, about 5x the switch gate load
+XCB TOP BOT cap_cmim w=28u l=28u                                           $ 1.2 pF, about 5x the gate load of the four core switches
 
 * recharge to VDD while off
 XMCHG VDD GATE TOP TOP sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -34,14 +34,7 @@ XMCTN2 CTRL GATE BOT VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMOFF1 GATE VDD MID VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ gate down within 0.3 ns
 XMOFF2 MID ONB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* connect each unit capacitor
-XS1 OUT1 GATE IN VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ under 100 ohm at ss_cold, 8 um fingers
-XS2 OUT2 GATE IN VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XS3 OUT3 GATE IN VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XS4 OUT4 GATE IN VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-
 * add estimated wire loads
-XWG GATE VSS cparasitic c=10f
 XWT TOP VSS cparasitic c=5f
 XWB BOT VSS cparasitic c=5f
 .ends

@@ -1,6 +1,6 @@
 * kradc calibration tap mux
-.subckt kradc_calmux VDD VSS T3 T5 T7 T9 T11 T13 OUTP1 OUTP2 OUTP3 OUTP4 OUTN1 OUTN2 OUTN3
-+ OUTN4 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 CALEN P1 P2 RUN
+.subckt kradc_calmux VDD VSS T3 T5 T7 T9 T11 T13 SIDEP SIDEN SAMP SAMPB
++ SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 CALEN P1 P2 RUN
 
 * hold the selection through p1
 XL1 SELL1 SEL1 P2 VDD VSS sg13g2_dlhq_1
@@ -54,29 +54,4 @@ XNN5 T5 SELL5 SIDEN VSS sg13_lv_nmos w=18u l=0.3u ng=2 as=6.12p ad=3.42p ps=37.3
 XPN5 T5 SELB5 SIDEN VDD sg13_lv_pmos w=36u l=0.15u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 XNN6 T3 SELL6 SIDEN VSS sg13_lv_nmos w=18u l=0.3u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 XPN6 T3 SELB6 SIDEN VDD sg13_lv_pmos w=36u l=0.15u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
-
-* connect the unit capacitors
-* These are half the kradc_sw size, to keep junction load off the bottom plates.
-XNOP1 SIDEP SAMP OUTP1 VSS sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPOP1 SIDEP SAMPB OUTP1 VDD sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNOP2 SIDEP SAMP OUTP2 VSS sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPOP2 SIDEP SAMPB OUTP2 VDD sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNOP3 SIDEP SAMP OUTP3 VSS sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPOP3 SIDEP SAMPB OUTP3 VDD sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNOP4 SIDEP SAMP OUTP4 VSS sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPOP4 SIDEP SAMPB OUTP4 VDD sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNON1 SIDEN SAMP OUTN1 VSS sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPON1 SIDEN SAMPB OUTN1 VDD sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNON2 SIDEN SAMP OUTN2 VSS sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPON2 SIDEN SAMPB OUTN2 VDD sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNON3 SIDEN SAMP OUTN3 VSS sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPON3 SIDEN SAMPB OUTN3 VDD sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNON4 SIDEN SAMP OUTN4 VSS sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPON4 SIDEN SAMPB OUTN4 VDD sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-
-* add estimated wire loads
-XWP SIDEP VSS cparasitic c=20f
-XWN SIDEN VSS cparasitic c=20f
-XWS SAMP VSS cparasitic c=10f
-XWB SAMPB VSS cparasitic c=10f
 .ends
