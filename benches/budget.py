@@ -45,7 +45,7 @@ SKEW_V = 15e-12 * 42e6
 UNIT_CAPS = 4
 
 COMPARATOR_SIZES = {"stage1": 1, "backend": 0.5}
-OTA_SIZES = {"stage1": 2, "backend": 1}
+OTA_PARAMS = {"stage1": "size=2 cside=5.73u wpair=60u lpair=0.2u lcasn=0.5u", "backend": "size=1"}
 
 STAGES = [
     {"stage": 1, "comparator": "stage1", "ota": "stage1", "unit_side": "6.27u", "skew": True},
@@ -225,7 +225,7 @@ def ota_deck(header, netlist, draws):
     # one OTA per draw in a resistive loop of beta 0.1, with an open top-plate switch on both inputs
     # The loop keeps every output near VCM, where a DC operating point is found at every corner.
     names = []
-    for kind, size in OTA_SIZES.items():
+    for kind, params in OTA_PARAMS.items():
         for draw in range(draws):
             name = f"{kind}_{draw}"
             names.append(name)
@@ -240,7 +240,7 @@ def ota_deck(header, netlist, draws):
                 f"XTP_{name} inp_{name} vcmi tpon tpoff vdd 0 kradc_sw size=0.5",
                 f"XTN_{name} inn_{name} vcmi tpon tpoff vdd 0 kradc_sw size=0.5",
                 f"X_{name} vdd 0 inp_{name} inn_{name} outp_{name} outn_{name} vcm p1 p2 vbn vbcn vbcp vbp "
-                f"kradc_ota size={size}",
+                f"kradc_ota {params}",
                 f"Ecp_{name} hcp_{name} outp_{name} hold 0 -1",
                 f"Ecn_{name} hcn_{name} outn_{name} hold 0 -1",
                 f"Rcp_{name} hcp_{name} x_{name}.cmfb 100Meg",
@@ -321,7 +321,7 @@ def read_comparators(text, draws):
 
 def read_capacitances(text, draws):
     check_log(text, "ota draws done", "OTA")
-    inputs = {kind: [] for kind in OTA_SIZES}
+    inputs = {kind: [] for kind in OTA_PARAMS}
     units = {}
     for line in text.splitlines():
         words = line.split()
@@ -379,7 +379,7 @@ def read_otas(text, draws):
             raise BudgetError(f"unreadable OTA line: {line.strip()}") from None
         points[(point, words[2])] = values
     offsets = {}
-    for kind in OTA_SIZES:
+    for kind in OTA_PARAMS:
         values = []
         for draw in range(draws):
             name = f"{kind}_{draw}"

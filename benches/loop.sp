@@ -134,7 +134,8 @@ XRn4 bn4 vcm s sb vdd vss kradc_sw size=0.25
 .ends
 
 * stage 1: 60 fF units, loaded by stage 2's caps and sub-ADC
-Xota1 vdd 0 sumn1 sump1 outp1 outn1 vcm sa aa vbn vbcn vbcp vbp kradc_ota size=2
+Xota1 vdd 0 sumn1 sump1 outp1 outn1 vcm sa aa vbn vbcn vbcp vbp kradc_ota size=2 cside=5.73u wpair=60u
++ lpair=0.2u lcasn=0.5u
 Vbrp1 resp1 outp1 dc 0 ac 0
 Vbrn1 resn1 outn1 dc 0 ac 0
 Iinp1 0 resp1 dc 0 ac 0

@@ -5,7 +5,7 @@
 * The diode is cascoded by an input-pair replica gated from VCMI, so it sits at the
 * same drain voltage as every OTA tail and the 10:1 copy holds without a long device.
 XMREF  tref  IBIAS VSS  VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMRCAS IBIAS VCMI  tref VSS sg13_lv_nmos w=12u l=0.35u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
+XMRCAS IBIAS VCMI  tref VSS sg13_lv_nmos w=6u l=0.35u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
 XRBN   IBIAS VBN   VSS rppd w=0.5u l=10u b=0
 
 * input common mode and NMOS cascode bias
@@ -13,7 +13,7 @@ XRBN   IBIAS VBN   VSS rppd w=0.5u l=10u b=0
 * drain voltage and RDRAIN the input-pair drain-source voltage, about 120 mV each.
 XMPA1  pa    VBP   VDD  VDD sg13_lv_pmos w=20u l=0.4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMPA2  VCMI  VBCP  pa   VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMNA   VCMI  VCMI  ttail VSS sg13_lv_nmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNA   VCMI  VCMI  ttail VSS sg13_lv_nmos w=3u l=0.35u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMPB1  pb    VBP   VDD  VDD sg13_lv_pmos w=20u l=0.4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMPB2  VBCN  VBCP  pb   VDD sg13_lv_pmos w=10u l=0.3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMNB   VBCN  VBCN  tdrain VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -27,14 +27,14 @@ XRTAIL  ttail  VSS   VSS rppd w=0.5u l=11u b=0   $ 100 to 110 mV at the OTA tail
 * higher in threshold and left each replica 15% short of the OTA density.
 XMPP1  pp    VBP   VDD  VDD sg13_lv_pmos w=120u l=0.4u ng=6 as=40.8p ad=40.8p ps=244.08u pd=244.08u
 XMPP2  VBP   VBCP  pp   VDD sg13_lv_pmos w=60u l=0.3u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
-XMNPC  VBP   VCMI  tp   VSS sg13_lv_nmos w=36u l=0.35u ng=6 as=12.24p ad=12.24p ps=76.08u pd=76.08u
+XMNPC  VBP   VCMI  tp   VSS sg13_lv_nmos w=18u l=0.35u ng=6 as=6.12p ad=6.12p ps=40.08u pd=40.08u
 XMNP   tp    IBIAS VSS  VSS sg13_lv_nmos w=36u l=1u ng=3 as=12.24p ad=12.24p ps=74.04u pd=74.04u
 
 * PMOS cascode bias
 * RLOAD sets the drain-source voltage of every PMOS load to about 150 mV at 20 uA.
 XRLOAD VDD   pc    VSS rppd w=0.5u l=15.5u b=0
 XMPC   VBCP  VBCP  pc   VDD sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XMNCC  VBCP  VCMI  tc   VSS sg13_lv_nmos w=12u l=0.35u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
+XMNCC  VBCP  VCMI  tc   VSS sg13_lv_nmos w=6u l=0.35u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
 XMNC   tc    IBIAS VSS  VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * start-up

@@ -56,6 +56,9 @@ XDRV VDD VSS Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6 PA PAB
 + SP1 SP2 SP3 SPB1 SPB2 SPB3 SN1 SN2 SN3 SNB1 SNB2 SNB3 SZ1 SZ2 SZ3 SZB1 SZB2 SZB3 kradc_dacdrive
 
 * amplifier, reset while the stage samples
+* The OTA's defaults are the back end's: a 30 um input pair and 1 um NMOS cascodes. A 60 um pair
+* set beta near 0.1, and its gate-drain overlap onto a cascode source that follows the output by 5%
+* added about 1 fF of feedback capacitance, 3.6% of gain at 30 fF (backend_gain.rst).
 XRS OUTP OUTN PS PSB VDD VSS kradc_sw size=0.25
 XOTA VDD VSS SUMN SUMP OUTP OUTN VCMO PS PA VBN VBCN VBCP VBP kradc_ota
 

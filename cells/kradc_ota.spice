@@ -1,18 +1,22 @@
 * kradc stage OTA
 .subckt kradc_ota VDD VSS INP INN OUTP OUTN VCMO P1 P2 VBN VBCN VBCP VBP size=1 cside=5.13u
-* size scales every core device at its density: 1 for the back end (200 uA), 2 for stage 1 (400 uA)
++ wpair=30u lpair=0.35u wcasn=60u lcasn=1u
+* size scales the tail, cascodes and loads at their density: 1 for the back end (200 uA), 2 for
+* stage 1 (400 uA). wpair, lpair, wcasn and lcasn set the input pair and the NMOS cascodes at size 1.
+* The defaults are the back end's. Stage 1 takes wpair=60u lpair=0.2u lcasn=0.5u, whose pair gate
+* voltage at its density lies 2 to 20 mV under the back-end pair's, so one VCMI replica serves both.
 * cside is the side of Cc and of Cs: 5.13 um for 40 fF, 5.73 um for 50 fF
 
 * tail, 10 x the 20 uA reference per size
 XM0  tail VBN  VSS  VSS sg13_lv_nmos w={120u*size} l=1u ng={10*size} as={40.8p*size} ad={40.8p*size} ps={246.8u*size} pd={246.8u*size}
 
-* input pair, 21 um2 each per size to keep the offset low
-XM1  x1   INP  tail VSS sg13_lv_nmos w={60u*size} l=0.35u ng={10*size} as={20.4p*size} ad={20.4p*size} ps={126.8u*size} pd={126.8u*size}
-XM2  x2   INN  tail VSS sg13_lv_nmos w={60u*size} l=0.35u ng={10*size} as={20.4p*size} ad={20.4p*size} ps={126.8u*size} pd={126.8u*size}
+* input pair
+XM1  x1   INP  tail VSS sg13_lv_nmos w={wpair*size} l={lpair} ng={10*size} as={wpair*0.34u*size} ad={wpair*0.34u*size} ps={(2*wpair+6.8u)*size} pd={(2*wpair+6.8u)*size}
+XM2  x2   INN  tail VSS sg13_lv_nmos w={wpair*size} l={lpair} ng={10*size} as={wpair*0.34u*size} ad={wpair*0.34u*size} ps={(2*wpair+6.8u)*size} pd={(2*wpair+6.8u)*size}
 
 * NMOS cascodes
-XM3  OUTN VBCN x1   VSS sg13_lv_nmos w={60u*size} l=0.5u ng={10*size} as={20.4p*size} ad={20.4p*size} ps={126.8u*size} pd={126.8u*size}
-XM4  OUTP VBCN x2   VSS sg13_lv_nmos w={60u*size} l=0.5u ng={10*size} as={20.4p*size} ad={20.4p*size} ps={126.8u*size} pd={126.8u*size}
+XM3  OUTN VBCN x1   VSS sg13_lv_nmos w={wcasn*size} l={lcasn} ng={10*size} as={wcasn*0.34u*size} ad={wcasn*0.34u*size} ps={(2*wcasn+6.8u)*size} pd={(2*wcasn+6.8u)*size}
+XM4  OUTP VBCN x2   VSS sg13_lv_nmos w={wcasn*size} l={lcasn} ng={10*size} as={wcasn*0.34u*size} ad={wcasn*0.34u*size} ps={(2*wcasn+6.8u)*size} pd={(2*wcasn+6.8u)*size}
 
 * PMOS cascodes
 XM5  OUTN VBCP y1   VDD sg13_lv_pmos w={100u*size} l=0.3u ng={10*size} as={34p*size} ad={34p*size} ps={206.8u*size} pd={206.8u*size}

@@ -179,8 +179,10 @@ stage code and residue. Each fault below was seen in those files or runs.
    * - F12
      - The residue line carried about 0.8 pF a side, so the honest settling time was near 16 ns.
      - serious
-     - Back-end comparators at half of stage 1's input area, and stage 1 with twice the OTA current.
-     - settle_ns, dm_phase_margin_deg. The extracted core is not built yet.
+     - Back-end comparators at half of stage 1's input area, stage 1 with twice the OTA current, and a
+       0.2 um stage-1 input pair for less gate capacitance on the summing nodes.
+     - settle_ns on the schematic and on the extracted core (signoff/kradc_mdac1_core.toml),
+       dm_phase_margin_deg.
 
 Review of the changes
 ---------------------
@@ -209,7 +211,9 @@ Review of the changes
    * - G3
      - A doubled stage-1 tail under the first-cut pair ran 18% short on the shared replica.
      - serious
-     - Stage 1's OTA is scaled whole with its tail, at the back end's densities.
+     - Stage 1's tail, cascodes and loads are scaled whole. Its 0.2 um pair and the back end's 30 um pair
+       have gate voltages within 2 to 20 mV of each other, and the VCMI replica is drawn at the back-end
+       pair's density and finger width.
      - settle_ns, cm_error_mv.
    * - G4
      - Seven adc runs and four start-up runs came to about 475 core-minutes.
@@ -221,4 +225,5 @@ Review of the changes
        outside the drawn core.
      - minor
      - Every device with a terminal on a plate or summing node goes inside kradc_mdac1_core.
-     - settle_ns on the extracted core, not built yet.
+     - settle_ns on the extracted core (signoff/kradc_mdac1_core.toml), with DRC and LVS of the drawn
+       core. The converter runs still simulate its schematic.

@@ -20,3 +20,12 @@ VBP replica then asked for less gate drive than the loads need, and the CMFB nod
 error at one sigma against 2.4 mV for the first cut's 8 um2). In the DC scratch deck the CMFB node now
 sits 3 to 5 mV above VBP at tt and ss_hot, where it sat 12 to 14 mV below. The bias draws about 70 uA more
 from VDD.
+
+The back-end OTA moved to a 30 um input pair in 3 um fingers (backend_gain.rst), and stage 1 to a 0.2 um
+pair in 6 um fingers. Both run at twice the first cut's gate voltage over threshold: at 10 uA a finger the
+3 um, 0.35 um device needs 45 to 60 mV more gate voltage than the 6 um one, and the 6 um, 0.2 um device
+2 to 20 mV less than the 3 um one (DC scratch deck at the four corners). With the replica unchanged, every
+tail lost that much of its drain voltage. The four devices gated from VCMI (XMRCAS, XMNA, XMNPC and XMNCC)
+are now copies of the back-end pair, 3 um fingers at 10 uA each. VCMI rises by 44 to 57 mV, every other
+bias voltage stays within 1 mV, and the block starts in 140 to 223 ns from a 50 ns ramp at the four
+corners (bias-alone scratch deck through the bench mirror).

@@ -43,9 +43,8 @@ with the stage-2 part again the largest (1.18 LSB rms).
 
 The calibration measures stage 1's six steps in back-end units, so stage 1's gain and capacitor errors
 drop out, but the correction weighs k2 and k3 at exactly 16 and 4. A stage-2 gain 10% low makes each
-stage-2 code step 1.6 back-end LSBs short, and the error grows with every step across the range, which is
-the stage-2 part above. The plan's budget allows 0.38 mV rms for it, which needs a stage-2 gain within
-about 0.7% of 4, a loop gain near 150 where the OTA at beta 0.1 gives about 18. A 40 dB OTA is enough for
-stage 1 alone. The back end needs either much more OTA gain or its own measured weights, and the
-common modes must first come within their 10 mV, because the two-pair comparators read a residue whose
-common mode is off its taps' as a moved threshold.
+stage-2 code step 1.6 back-end LSBs short, which leaves a sawtooth over every stage-2 bin, and that is
+the stage-2 part above. The plan's budget of 0.38 mV rms for it needs each back-end gain at 3.80 or more
+(backend_gain.rst, which splits the 10% into finite OTA gain, feedback through the input pair's
+gate-drain overlap and settling). The common modes must also come within their 10 mV, because the
+two-pair comparators read a residue whose common mode is off its taps' as a moved threshold.

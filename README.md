@@ -86,7 +86,7 @@ not built yet.
 ## Use
 
 You need the tools that `.ci/run` checks for: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3
-with NumPy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this
+with NumPy, pytest and the KLayout module, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this
 project is judged by. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
@@ -96,12 +96,16 @@ make test    # the project's tests (pytest): measurement code and the logic on c
 make check   # signoff run signoff/kradc.toml
 ```
 
-`.ci/run` builds the d_cosim library from source, runs `make test`, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` builds the d_cosim library from source, draws the stage-1 core (`make layout`), runs `make test`,
+runs `signoff run` on every configuration in `signoff/` at the same time, and prints `signoff/pending`.
+`signoff/kradc.toml` holds the converter's rows on the schematic, and `signoff/kradc_mdac1_core.toml`
+checks the drawn core (DRC, LVS, extraction and its settling on the extracted netlist).
 
 Other targets: `make corners` (the adc bench at every corner), `make mc` (three mismatch draws at tt),
 `make bridge1ns` (the adc bench at tt with 1 ns bridge delays) and `make stages CORNER=tt` (one adc run
-decoded stage by stage with model/stages.py, doc/notes/stage_decoder.rst).
+decoded stage by stage with model/stages.py, doc/notes/stage_decoder.rst), `make layout` and
+`make layout-png` (the drawn core and its picture, doc/notes/mdac1_layout.rst) and `make crossed` (the
+block benches at the crossed corners, about five core-hours, doc/notes/crossed_corners.rst).
 
 ## Bias input
 
@@ -119,8 +123,8 @@ Each block is one SPICE file in `cells/`. The leaf cells are listed in `signoff/
 
 | Cell | Block | Notes |
 |---|---|---|
-| kradc_boot | bootstrapped input switch, one per side | one boosted gate drives a switch for each unit cap |
-| kradc_calmux | calibration tap switches with their p2 phase latches | drives RUN, which enables the input switches |
+| kradc_boot | bootstrap gate driver, one per side | its boosted gate drives the sampling devices in kradc_mdac1_core |
+| kradc_calmux | calibration tap selection with its p2 phase latches | drives the sides SIDEP, SIDEN and the strobes onto the core's plate switches, and RUN |
 | kradc_ota | telescopic OTA, NMOS input, switched-capacitor CMFB closed in both phases | `size` 2 in stage 1, 1 in the back end |
 | kradc_bias | bias from the 20 uA bench current, with the VCMI replica | self-biased through VCMI, with a start-up device |
 | kradc_cmp | StrongARM with two input pairs | Q = QB = 0 while its clock is low, back end at `size` 0.5 |
@@ -129,7 +133,8 @@ Each block is one SPICE file in `cells/`. The leaf cells are listed in `signoff/
 | kradc_daclogic | stage-1 DAC drive with the force latches and mux | sg13g2 gates |
 | kradc_dacdrive | back-end DAC drive | sg13g2 gates |
 | kradc_sw | transmission gate for mid-rail nodes | flip, back-end inputs, zero level, top plate, reset |
-| kradc_mdac1, kradc_mdac | stage 1 (60 fF unit caps), stages 2 and 3 (30 and 20 fF) | levels |
+| kradc_mdac1_core | stage-1 core: 4 + 4 unit caps of 60 fF, every device on their plates and summing nodes, the stage-1 OTA | drawn, layout/kradc_mdac1_core.py |
+| kradc_mdac1, kradc_mdac | stage 1 around its core, stages 2 and 3 (30 and 20 fF) | levels |
 | kradc_subadc, kradc_flash | 6 and 7 comparators on symmetric tap pairs | levels |
 | kradc | the macro, with kradc_cal in d_cosim | level |
 
@@ -141,6 +146,7 @@ The ports and the few changes from the original block plan are in doc/notes/plan
 |---|---|
 | cells/ | circuits, one block a file |
 | rtl/ | kradc_cal.sv and its d_cosim wrapper |
+| layout/ | the klayout.db script that draws kradc_mdac1_core |
 | benches/ | ngspice decks and their post-processing |
 | model/ | behavioural model and measurement code |
 | tests/ | pytest tests, the Icarus code-stream bench, tests/cases/ |
