@@ -128,7 +128,7 @@ def test_flip_point_outside_the_search_fails():
 def ota_points(offsets, gain=200.0, common=0.6, drive=0.004, beta=0.1):
     """Two closed-loop operating points of linear OTAs, as the OTA deck prints them."""
     lines = ["ota draws done"]
-    names = [f"{kind}_{draw}" for kind in budget.OTA_SIZES for draw in range(len(offsets) // 2)]
+    names = [f"{kind}_{draw}" for kind in budget.OTA_PARAMS for draw in range(len(offsets) // 2)]
     for point, source in enumerate((0.0, drive)):
         for name, offset in zip(names, offsets):
             vin = (0.9 * source - gain * beta * offset) / (1 + gain * beta)
@@ -141,7 +141,7 @@ def test_ota_points_give_the_input_offset():
     print("linear OTAs of gain 200 in a loop of beta 0.1")
     offsets = [0.002, -0.001, 0.0005, -0.003]
     result = budget.read_otas(ota_points(offsets), 2)
-    values = np.concatenate([result[kind] for kind in budget.OTA_SIZES])
+    values = np.concatenate([result[kind] for kind in budget.OTA_PARAMS])
     assert np.allclose(values, offsets, atol=1e-9)
 
 
@@ -170,10 +170,10 @@ def test_ota_without_gain_or_common_mode_fails():
 
 def test_capacitances_are_read_and_checked():
     lines = ["ota draws done"]
-    lines += [f"input {kind}_{draw} 1.6E-13" for kind in budget.OTA_SIZES for draw in range(2)]
+    lines += [f"input {kind}_{draw} 1.6E-13" for kind in budget.OTA_PARAMS for draw in range(2)]
     lines += [f"unit {stage['stage']} 3E-14" for stage in budget.STAGES]
     inputs, units = budget.read_capacitances("\n".join(lines), 2)
-    assert inputs == {kind: pytest.approx(1.6e-13) for kind in budget.OTA_SIZES}
+    assert inputs == {kind: pytest.approx(1.6e-13) for kind in budget.OTA_PARAMS}
     assert units == {stage["stage"]: pytest.approx(3e-14) for stage in budget.STAGES}
     with pytest.raises(budget.BudgetError, match="unit capacitances"):
         budget.read_capacitances("\n".join(lines[:-1]), 2)
