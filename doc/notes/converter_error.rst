@@ -48,3 +48,35 @@ the stage-2 part above. The plan's budget of 0.38 mV rms for it needs each back-
 (backend_gain.rst, which splits the 10% into finite OTA gain, feedback through the input pair's
 gate-drain overlap and settling). The common modes must also come within their 10 mV, because the
 two-pair comparators read a residue whose common mode is off its taps' as a moved threshold.
+
+After the input pair changes
+----------------------------
+
+The back-end OTAs then took a 30 um input pair with 1 um cascodes (backend_gain.rst), and stage 1 a
+0.2 um pair. Decoding the tt record of the clean-clone CI run of that state (``python3 model/stages.py
+build/signoff/kradc/spec/adc/tt``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - peak error, residual
+     - 2.91 LSB, 0.74 LSB rms
+   * - stage gains 1, 2, 3 (ideal 4)
+     - 3.798, 3.794, 3.775
+   * - stage-1 residue fit
+     - 14.9 mV rms, 9 of 89 conversions more than 25 mV off, the worst by 65.5 mV
+   * - flash decisions off the fitted stage-3 residue
+     - 73 conversions, the worst by 184 mV
+   * - calibration steps, quarter back-end LSBs (ideal 256)
+     - 212 from the codes, 204 to 215 from the fitted stages
+   * - residual parts: calibration, stage 1, stage 2, stage 3, flash, rounding
+     - 0.43, 0.38, 0.82, 0.19, 0.54, 0.19 LSB rms
+
+The back-end gains rose from 3.59 and 3.58 to 3.79 and 3.78, but the residual stayed where it was and the
+peak grew from 1.93 to 2.91 LSB. The worst sample (code 213) takes -1.80 LSB from the flash and +1.47 LSB
+from stage 2. The stage-2 part is still the largest, although its gain is now within the 3.80 that the
+budget asks, so stage 2's error is no longer a gain error alone. The flash misses and the stage-1 fit
+residue both grow with the output common modes, which sit 69 to 112 mV from VCM in this run, so the
+common-mode error of every stage is the next thing to remove.

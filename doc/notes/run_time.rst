@@ -92,3 +92,13 @@ truncation tolerance is not their cause. The step that carries DCLK across the t
 the one with every phase edge of the converter in it, and at ff_cold's fast edges it is rejected after
 the logic has been run to its end. Still open: moving the logic's input event off the phase edges (a
 delayed copy of DCLK at the bridge), or a breakpoint at each DCLK crossing.
+
+CI time with the drawn core
+---------------------------
+
+.ci/run now starts both configurations at once: signoff/kradc.toml on every core and
+signoff/kradc_mdac1_core.toml on two, so that the core's DRC (about 16 minutes beside the converter runs)
+and its four settle runs fill the cores that the long adc runs leave idle. The clean-clone run of commit
+0f48803 (with its test fix) took 88 minutes in all, 87 of them in sign-off, with the seven adc runs at
+about 45 minutes each beside up to ten other simulations. The backend bench's four runs came last and
+ended the run. CI is inside the 90-minute bound with little to spare, and the 30-minute aim is unmet.

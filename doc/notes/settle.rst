@@ -136,3 +136,22 @@ six stage-2 comparators had 8.4 um2 input devices, and each mid-rail switch on t
 junction and overlap charge, so the residue node carried about 0.8 pF a side instead of about 0.3 pF.
 Incomplete linear settling is a gain error of the residue, which the calibration measures along with the
 capacitor steps, so the converter still works while this row is open.
+
+Attempts on the honest bench
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - settle_ns (schematic)
+   * - 3
+     - Stage 1 at size 2: twice the tail, cascodes, loads and input pair, with its own bias levels from
+       the shared replica
+     - 13.50 at tt, 16.01 at ss_hot, 11.22 at ff_cold, ss_cold refused (clean-clone CI run of 64cb4d0)
+   * - 4
+     - The stage-1 pair at 0.2 um in place of 0.35 um, at the same width, and the VCMI replica redrawn
+       at the back-end pair's density. The pair's gate capacitance on each summing node falls from about
+       290 to 200 fF, beta rises, and the loop bench's stage-1 crossover goes from 80 to 101 MHz at tt
+     - 10.43 at tt, 11.57 at ss_cold, 12.26 at ss_hot, 8.67 at ff_cold (clean-clone CI run of 0f48803)
