@@ -1,5 +1,7 @@
 * kradc calibration tap settling
 
+.include $ROOT/benches/plates.inc
+
 Vdd vdd 0 {vdd}
 
 * references as the adc bench drives them, on the macro's ladder
@@ -40,23 +42,6 @@ Rinn inns inn 50
 Cinp inp 0 0.5p
 Cinn inn 0 0.5p
 
-* place the plate devices of one side as kradc_mdac1_core draws them
-.subckt plates vdd side samp sampb in gate o1 o2 o3 o4
-XNO1 side samp o1 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO1 side sampb o1 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNO2 side samp o2 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO2 side sampb o2 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNO3 side samp o3 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO3 side sampb o3 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNO4 side samp o4 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO4 side sampb o4 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XS1 o1 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XS2 o2 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XS3 o3 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XS4 o4 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XWS side 0 cparasitic c=20f
-XWG gate 0 cparasitic c=10f
-.ends
 
 * place the tap mux and both input switches
 XCM vdd 0 t3 t5 t7 t9 t11 t13 sidep siden samp sampb
@@ -65,8 +50,10 @@ XWS samp 0 cparasitic c=10f
 XWB sampb 0 cparasitic c=10f
 XBP vdd 0 inp gatep p1 p1b run kradc_boot
 XBN vdd 0 inn gaten p1 p1b run kradc_boot
-XPP vdd sidep samp sampb inp gatep op1 op2 op3 op4 plates
-XPN vdd siden samp sampb inn gaten on1 on2 on3 on4 plates
+XPP vdd sidep samp sampb op1 op2 op3 op4 plates
+XPN vdd siden samp sampb on1 on2 on3 on4 plates
+XSP gatep inp op1 op2 op3 op4 samplers
+XSN gaten inn on1 on2 on3 on4 samplers
 
 * load each output with a unit capacitor
 XCP1 op1 0 cap_cmim w=6.3u l=6.3u

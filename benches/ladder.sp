@@ -2,6 +2,7 @@ kradc ladder tap voltages and comparator kickback
 
 .include $ROOT/cells/kradc_subadc.spice
 .include $ROOT/cells/kradc_flash.spice
+.include $ROOT/benches/plates.inc
 
 * supply ramp, because the clock generator has no unique operating point at ss_cold
 Vdd vdd 0 PWL(0 0 2n {vdd})
@@ -102,18 +103,6 @@ XPN vdd siden samp sampb bn1 bn2 bn3 bn4 plates
 XWS samp 0 cparasitic c=10f
 XWB sampb 0 cparasitic c=10f
 
-* place the plate switches of one side as kradc_mdac1_core draws them
-.subckt plates vdd side samp sampb o1 o2 o3 o4
-XNO1 side samp o1 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO1 side sampb o1 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNO2 side samp o2 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO2 side sampb o2 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNO3 side samp o3 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO3 side sampb o3 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNO4 side samp o4 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO4 side sampb o4 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XWS side 0 cparasitic c=20f
-.ends
 
 * load each plate with its unit capacitor
 XCP1 bp1 0 cap_cmim w=6.27u l=6.27u

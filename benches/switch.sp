@@ -1,5 +1,7 @@
 * kradc switch resistance sweep
 
+.include $ROOT/benches/plates.inc
+
 Vdd vdd 0 {vdd}
 
 * hold the static gates
@@ -40,18 +42,6 @@ XPN vdd siden samp sampb ctn1 ctn2 ctn3 ctn4 plates
 XWS samp 0 cparasitic c=10f
 XWB sampb 0 cparasitic c=10f
 
-* place the plate switches of one side as kradc_mdac1_core draws them
-.subckt plates vdd side samp sampb o1 o2 o3 o4
-XNO1 side samp o1 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO1 side sampb o1 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNO2 side samp o2 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO2 side sampb o2 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNO3 side samp o3 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO3 side sampb o3 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XNO4 side samp o4 0 sg13_lv_nmos w=4.5u l=0.3u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XPO4 side sampb o4 vdd sg13_lv_pmos w=9u l=0.15u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-XWS side 0 cparasitic c=20f
-.ends
 
 * start the clocks in p2 (50 ohm, 80 ps edges)
 Vp1 p1s 0 PULSE(0 {vdd} 0.9n 80p 80p 12.02n 25n)
@@ -64,17 +54,13 @@ Rp2 p2s p2 50
 Rp2b p2bs p2b 50
 
 * run the input switch at five levels
-* The four sampling devices and their gate wire estimate are copied from kradc_mdac1_core.
+* The four sampling devices and their gate wire estimate are those of kradc_mdac1_core.
 * Each bottom plate is driven to the far reference during p2, as the DAC does, and takes
 * +50 uA in the second p1 and -50 uA in the third, so the path resistance is the
 * difference of the two drops over 100 uA.
 .subckt bootcell vdd in p1 p1b p2 p2b far
 XB vdd 0 in gate p1 p1b vdd kradc_boot
-XS1 o1 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XS2 o2 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XS3 o3 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XS4 o4 gate in 0 sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XWG gate 0 cparasitic c=10f
+XSM gate in o1 o2 o3 o4 samplers
 XC1 o1 0 cap_cmim w=6.3u l=6.3u
 XC2 o2 0 cap_cmim w=6.3u l=6.3u
 XC3 o3 0 cap_cmim w=6.3u l=6.3u
