@@ -102,3 +102,10 @@ and its four settle runs fill the cores that the long adc runs leave idle. The c
 0f48803 (with its test fix) took 88 minutes in all, 87 of them in sign-off, with the seven adc runs at
 about 45 minutes each beside up to ten other simulations. The backend bench's four runs came last and
 ended the run. CI is inside the 90-minute bound with little to spare, and the 30-minute aim is unmet.
+
+CI failed on a SIGNOFF OPEN
+  The CI run of commit b62d9a0 ended with both configurations at SIGNOFF OPEN and every open item on
+  the pending list, but .ci/run exited 1 after 83 minutes. It required the last line of each log to be
+  exactly 'SIGNOFF PASS' or 'SIGNOFF OPEN', and signoff writes the configuration's name and its counts
+  after the verdict. The check now takes the verdict as the line's second word. signoff's own exit code
+  (0 for PASS and OPEN) is still checked as well.
