@@ -12,9 +12,10 @@ kradc whole converter, calibration then a 32-sample sine
 .param release={50n + hold*period + 18n}
 .param tstop={release + 93*period}
 
-* supply ramp through the package and grid resistance
-Vsup vsrc 0 PWL(0 0 50n {vdd})
-Rsup vsrc vdda 0.5
+* supply ramp
+* The source drives the macro's supply pins directly. Behind the 0.5 ohm of package and grid that
+* stood here, Newton failed on the supply node during the ramp in a third of the runs.
+Vsup vdda 0 PWL(0 0 50n {vdd})
 
 * references and bias from the bench, outside the measured supply
 Vrp rp 0 0.8

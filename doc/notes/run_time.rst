@@ -65,16 +65,48 @@ touches. The whole-converter decks set ``xtrtol=7``, which keeps ngspice's usual
 The stage-1 residues at the stage-2 sampling instants of the same run moved by at most 0.7 mV once the
 start-up had settled (0.06 LSB at the input).
 
-Mismatch draw 3 stops in the ramp (open)
-----------------------------------------
+Timestep too small during the supply ramp
+-----------------------------------------
 
-In the clean-clone CI run, the third mismatch draw of the adc bench at tt stopped with 'timestep too
-small' at 26 ns, while the supply was still ramping, and the startup bench at ss_cold stopped the same way
-at 38 ns. The first 60 ns of draw 3 were rerun from the CI run's own deck: with both settings above it
-stops at 26 ns, without the shunt or without ``xtrtol`` it runs through, with ``xtrtol=5`` or a
-10 Gohm shunt it runs through too, and ``itl4=40`` does not help. So the failure sits on a knife edge of
-the step control during the ramp rather than in one setting, and its cause is not found yet. Until it is,
-the mismatch rows carry only two of their three draws.
+In the clean-clone CI runs, one mismatch draw of the adc bench at tt and the startup bench at ss_cold
+stopped with 'timestep too small' while the supply was still ramping (draw 2 at 25.6 ns and ss_cold at
+37.7 ns in the run of commit f95d746). Rerun from that run's own decks up to 35 and 45 ns, both stopped
+again at the same instant, with the step cut to 6e-22 s. With ``xtrtol`` or the shunt left out, or with
+``xtrtol=5``, they ran through, and ``itl4=40`` did not help, so it looked like a knife edge of the step
+control.
+
+The logic is not involved. With the three XSPICE instances removed and their outputs tied low, the
+ss_cold deck stopped at the same instant, and ngspice named the node: 'trouble with node vdda', the
+macro's supply behind the bench's 0.5 ohm of package and grid resistance. Each stop comes where the
+supply passes the thresholds and the whole macro starts to draw current (0.6 V at tt, 0.8 to 0.95 V at
+ss_cold), so every device current feeds back onto that one solved node.
+
+Single changes were not enough to judge, because each one moved the stop or let one deck through. The
+startup deck at ss_cold was therefore run with the end of the supply ramp moved to six times between 47
+and 53.5 ns (``ngspice -b`` on copies of the CI run's deck, to 45 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Runs that stopped
+   * - as in CI
+     - 2 of 6
+   * - gmin 1e-11
+     - 2 of 6
+   * - backward Euler (maxord=1)
+     - 3 of 6
+   * - references ramped with the supply, and rppd self-heating on
+     - 2 of 6
+   * - supply source on the macro's pins, no 0.5 ohm
+     - 0 of 6
+
+With the supply source on the pins, the same deck also ran through at six more ramp ends (46 to 55 ns),
+and so did the draw-2 deck and a startup deck at ss_cold with the extracted core, each of which had
+stopped before. The adc and startup benches now drive the macro's supply pins directly. The 0.5 ohm
+dropped about 0.75 mV at the macro's 1.5 mA, which no row can see, and power is still taken from the
+source's current. 100 pF of decoupling behind the resistor, and abstol at 1e-10, had only moved the stop
+(to 38.5 and 43.6 ns).
 
 Rejected steps behind the logic at ff_cold (open)
 -------------------------------------------------
