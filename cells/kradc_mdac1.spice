@@ -25,14 +25,13 @@ XDRV VDD VSS Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6 F1 F2 F3 F4 F5 F6 FEN P1 
 XWP OUTP VSS cparasitic c=8f
 XWN OUTN VSS cparasitic c=8f
 
-* wire estimates: boosted gates, calibration sides and strobes, from their drivers across the core
-* The core's share of these is drawn, so they are cut to the route outside it once the core's
-* layout is simulated in place of its schematic.
-XWGP GATEP VSS cparasitic c=10f
-XWGN GATEN VSS cparasitic c=10f
-XWSP SIDEP VSS cparasitic c=20f
-XWSN SIDEN VSS cparasitic c=20f
-XWS SAMP VSS cparasitic c=10f
-XWB SAMPB VSS cparasitic c=10f
+* wire estimates: boosted gates, calibration sides and strobes, from their drivers to the core's edge
+* The route across the core is drawn and extracted with it, and each driver sits about 40 um away.
+XWGP GATEP VSS cparasitic c=8f
+XWGN GATEN VSS cparasitic c=8f
+XWSP SIDEP VSS cparasitic c=8f
+XWSN SIDEN VSS cparasitic c=8f
+XWS SAMP VSS cparasitic c=8f
+XWB SAMPB VSS cparasitic c=8f
 
 .ends kradc_mdac1

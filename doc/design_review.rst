@@ -21,8 +21,8 @@ or says plainly that it is not built yet.
      - serious
      - Residue budget 0.2 V + 4 x threshold error + Voff/beta within 0.4 V, with 6 mV comparator and 3 mV
        OTA sigma as design targets. The gain row holds over +-0.4 V.
-     - ota_gain_db (gain bench over +-0.4 V), residual_mismatch_lsb. The per-stage offset budget check is
-       not built yet.
+     - ota_gain_db (gain bench over +-0.4 V), residual_mismatch_lsb, and the per-stage offset budget
+       row residue_budget_v (budget bench).
    * - R2
      - A minimum-length transmission gate passing 0.55 V at ss_cold is about 20 kohm, which puts a pole
        under the loop crossover and slows sampling and calibration.
@@ -76,8 +76,8 @@ or says plainly that it is not built yet.
      - 600 MHz GBW at tt fell to a 96 MHz loop crossover at ss_hot, so 0.1% settling needed 11.6 ns.
      - serious
      - Loop crossover target of 110 MHz at ss_hot on the extracted network (about 750 MHz GBW at tt).
-     - settle_ns at ss_hot (schematic now; the extracted MDAC is not built yet), dm_phase_margin_deg at
-       ff_cold.
+     - settle_ns at ss_hot, on the schematic and on the extracted core (signoff/kradc_mdac1_core.toml),
+       dm_phase_margin_deg at ff_cold.
    * - C1
      - Summing the measured steps from code 0 turned stage-1 gain error into an output offset. With a
        40 dB OTA at beta 0.2 every step is about 61 back-end LSBs, and zero input read 247 instead of 256.
@@ -226,4 +226,4 @@ Review of the changes
      - minor
      - Every device with a terminal on a plate or summing node goes inside kradc_mdac1_core.
      - settle_ns on the extracted core (signoff/kradc_mdac1_core.toml), with DRC and LVS of the drawn
-       core. The converter runs still simulate its schematic.
+       core. Every converter run of signoff/kradc.toml simulates the extracted core.

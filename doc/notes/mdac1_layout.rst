@@ -54,11 +54,12 @@ Ports
 Schematic split
 ---------------
 
-The wire estimates of the boosted gates (10 fF), the calibration sides (20 fF) and the strobes (10 fF)
-sit in kradc_mdac1 on the core's ports, because signoff's LVS refuses an ideal capacitor in the schematic
-of a drawn cell. They still cover the whole wire. Once the core's layout key is used in
-signoff/kradc.toml, cut them to the route outside the core. The switch, calmux and ladder benches carry
-their own copies of the plate devices, so that each still loads its block as before.
+The wire estimates of the boosted gates, the calibration sides and the strobes sit in kradc_mdac1 on the
+core's ports, because signoff's LVS refuses an ideal capacitor in the schematic of a drawn cell.
+signoff/kradc.toml gives the core its layout key, so every converter run simulates the extracted core,
+and these estimates cover only the 40 um route from each driver to the core's edge (8 fF each, where
+10 to 20 fF covered the whole wire before). The switch, calmux and ladder benches carry their own copies
+of the plate devices, so that each still loads its block as before.
 
 The split changes no figure. Flattened, the stage-1 level has the same 667 elements with the same
 connections before and after.
