@@ -26,8 +26,9 @@ Vcm cm 0 0.6
 Rcm cm vcm 10
 
 * 40 MHz clock through 50 ohm, the first p1 ends near 17.5 ns
-* Every run stops 1 ns after that edge, because the search below takes 15 runs. The delay gates
-* have come to rest in the 12 ns of p1 before it.
+* The delay gates have come to rest in the 12 ns of p1 before that edge. The search runs stop 4.5 ns
+* after it and read the decision there, because near the trip point a decision at ss_cold or ss_hot
+* takes longer than the 1 ns that an earlier read allowed, and was left at mid-rail.
 Vclk clk_src 0 PULSE(0 {vdd} 5n 50p 50p 12.45n 25n)
 Rclk clk_src clk 50
 
@@ -51,13 +52,13 @@ XLAD vrefp vrefn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 kradc_ladd
 XBIAS vdd 0 ibias vbn vbcn vbcp vbp vcmi kradc_bias
 XS1 vdd 0 inp inn r1p r1n vcmi vcm vrefp vrefn t3 t5 t7 t9 t11 t13
 + calin calin calin calin calin calin calin calin calin calin calin calin calin calin
-+ a1q1 a1q2 a1q3 a1q4 a1q5 a1q6 a1qb1 a1qb2 a1qb3 a1qb4 a1qb5 a1qb6 p1 p1b p1e p1eb p2 p2b vbn vbcn vbcp vbp kradc_mdac1
++ a1q1 a1q2 a1q3 a1q4 a1q5 a1q6 a1qb1 a1qb2 a1qb3 a1qb4 a1qb5 a1qb6 p1 p1b p1e p1eb p2 p2b p2e vbn vbcn vbcp vbp kradc_mdac1
 XA1 vdd 0 inp inn t3 t5 t7 t9 t11 t13 ck1 a1q1 a1q2 a1q3 a1q4 a1q5 a1q6 a1qb1 a1qb2 a1qb3 a1qb4 a1qb5 a1qb6 kradc_subadc
 XS2 vdd 0 r1p r1n r2p r2n vcmi vcm vrefp vrefn
-+ a2q1 a2q2 a2q3 a2q4 a2q5 a2q6 a2qb1 a2qb2 a2qb3 a2qb4 a2qb5 a2qb6 p2 p2b p2e p2eb p1 p1b vbn vbcn vbcp vbp kradc_mdac cu=4.42u
++ a2q1 a2q2 a2q3 a2q4 a2q5 a2q6 a2qb1 a2qb2 a2qb3 a2qb4 a2qb5 a2qb6 p2 p2b p2e p2eb p1 p1b p1e vbn vbcn vbcp vbp kradc_mdac cu=4.42u
 XA2 vdd 0 r1p r1n t3 t5 t7 t9 t11 t13 p2eb a2q1 a2q2 a2q3 a2q4 a2q5 a2q6 a2qb1 a2qb2 a2qb3 a2qb4 a2qb5 a2qb6 kradc_subadc size=0.5
 XS3 vdd 0 r2p r2n r3p r3n vcmi vcm vrefp vrefn
-+ a3q1 a3q2 a3q3 a3q4 a3q5 a3q6 a3qb1 a3qb2 a3qb3 a3qb4 a3qb5 a3qb6 p1 p1b p1e p1eb p2 p2b vbn vbcn vbcp vbp kradc_mdac cu=3.6u
++ a3q1 a3q2 a3q3 a3q4 a3q5 a3q6 a3qb1 a3qb2 a3qb3 a3qb4 a3qb5 a3qb6 p1 p1b p1e p1eb p2 p2b p2e vbn vbcn vbcp vbp kradc_mdac cu=3.6u
 XA3 vdd 0 r2p r2n t3 t5 t7 t9 t11 t13 p1eb a3q1 a3q2 a3q3 a3q4 a3q5 a3q6 a3qb1 a3qb2 a3qb3 a3qb4 a3qb5 a3qb6 kradc_subadc size=0.5
 XA4 vdd 0 r3p r3n t2 t4 t6 t8 t10 t12 t14 p2eb a4q1 a4q2 a4q3 a4q4 a4q5 a4q6 a4q7 kradc_flash size=0.5
 XLCLK dclkl dclk vdd 0 sg13g2_inv_1
@@ -121,7 +122,7 @@ while step < 7
   alterparam vdiff = $&mid
   reset
   save inp inn ck1 p1e a1q4 a1qb4 vdd vcmi
-  tran 50p 18.5n
+  tran 50p 22n
   let last = length(time) - 1
   let vsup = v(vdd)[last]
   if abs(v(a1q4)[last] - v(a1qb4)[last]) < 0.5 * vsup
@@ -178,7 +179,7 @@ while step < 6
   alterparam tcross = $&mid
   reset
   save inp inn ck1 p1e a1q4 a1qb4 vdd vcmi
-  tran 50p 18.5n
+  tran 50p 22n
   let last = length(time) - 1
   if abs(v(a1q4)[last] - v(a1qb4)[last]) < 0.5 * vsup
     let undecided = undecided + 1

@@ -6,10 +6,15 @@ XIclkb clkb CLK VDD VSS sg13g2_inv_2
 XIclk clk clkb VDD VSS sg13g2_inv_2
 
 * non-overlap core, each phase waits for the other late phase plus the gap delay
+* Two inverters follow each gap buffer, because the buffer alone left 0.244 ns at ff_cold.
 XN1 n1 clkb gap2 VDD VSS sg13g2_nor2_2
 XN2 n2 clk gap1 VDD VSS sg13g2_nor2_2
-XG1 gap1 P1 VDD VSS sg13g2_buf_1
-XG2 gap2 P2 VDD VSS sg13g2_buf_1
+XG1 gap1a P1 VDD VSS sg13g2_buf_1
+XG1b gap1b gap1a VDD VSS sg13g2_inv_1
+XG1c gap1 gap1b VDD VSS sg13g2_inv_1
+XG2 gap2a P2 VDD VSS sg13g2_buf_1
+XG2b gap2b gap2a VDD VSS sg13g2_inv_1
+XG2c gap2 gap2b VDD VSS sg13g2_inv_1
 
 * late phases hold their fall back by the early delay
 XE1a early1a n1 VDD VSS sg13g2_dlygate4sd1_1

@@ -60,11 +60,42 @@ The clkgen and aperture benches ramp the supply and the bias source over 2 ns. T
 to start from such a ramp, so VCMI is still near 0.1 V at the measured edges (printed as vcmi_v). The
 top-plate switches on P1E then carry more channel charge than they will with the bias running.
 
-Open after the clean-clone CI run
----------------------------------
+Decisions left at mid-rail
+--------------------------
 
-The aperture bench gave no sample_skew_ps at ss_cold and ss_hot in the clean-clone CI run, because 11 of
-its decisions were left at mid-rail on the ramp search, and the bench prints nan then, as it must. Its
-cause is not found yet. In the same run the clock bench, now loaded with the macro's own phase loads,
-gave gap12_ns of 0.244 ns at ff_cold against 0.25 ns (0.37 to 0.59 ns elsewhere). The larger CK1 driver
-and the real loads are the likely cause. Neither has a fix yet, and both rows are on the pending list.
+The aperture bench gave no sample_skew_ps at ss_cold and ss_hot in the clean-clone CI run of commit
+f95d746, because 11 of its decisions were left at mid-rail. Each search run stopped 1 ns after CK1 rose
+and read the decision there. Near the trip point the overdrive is a fraction of a millivolt, and at the
+slow corners the latch then takes longer than that 1 ns. The search runs now stop 4.5 ns after CK1 rises,
+while CK1 is still high, and a decision still at mid-rail there still refuses the skew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ck1_adv_ps
+     - aperture_ps
+     - sample_skew_ps
+     - decision_ns
+   * - ss_hot
+     - 73.5
+     - 88.4
+     - +14.9
+     - 0.426
+   * - ss_cold
+     - 80.6
+     - 95.5
+     - +14.9
+     - 0.436
+
+Both runs are ``signoff sim signoff/kradc.toml aperture --corner CORNER`` on commit a96e758 with the
+later read.
+
+Non-overlap at ff_cold
+----------------------
+
+In the same CI run the clock bench, loaded with the macro's own phase loads, gave gap12_ns of 0.244 ns at
+ff_cold against 0.25 ns. Each gap buffer of the non-overlap core is now followed by two inverters, which
+adds about 40 ps at ff_cold. The clock bench then gives gap12_ns 0.285 and gap21_ns 0.292 ns at ff_cold,
+and 0.691 and 0.710 ns at ss_cold, where each phase is 0.1 ns shorter than before (``signoff sim
+signoff/kradc.toml clkgen --corner CORNER``).
