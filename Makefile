@@ -6,7 +6,7 @@ CONFIG := signoff/kradc.toml
 COSIM := build/cosim/kradc_cal_cosim.so
 RTL := rtl/kradc_cal_cosim.v rtl/kradc_cal.sv
 
-.PHONY: all cosim typ corners mc bridge1ns stages layout test check clean
+.PHONY: all cosim typ corners mc bridge10ps stages layout test check clean
 
 all: cosim
 
@@ -28,8 +28,8 @@ corners: cosim
 mc: cosim
 	$(SIGNOFF) sim $(CONFIG) adc --corner tt --samples 3
 
-bridge1ns: cosim
-	$(SIGNOFF) sim $(CONFIG) adc --corner tt --samples 0 --at tbridge=1n
+bridge10ps: cosim
+	$(SIGNOFF) sim $(CONFIG) adc --corner tt --samples 0 --at tbridge=10p
 
 # one adc run with the stage codes and residues decoded, for example make stages CORNER=ss_cold
 CORNER ?= tt

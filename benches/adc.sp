@@ -6,7 +6,9 @@ kradc whole converter, calibration then a 32-sample sine
 .include $ROOT/cells/kradc_flash.spice
 .include $ROOT/cells/kradc.spice
 
-.param tbridge=10p
+.param tbridge=1n
+* The bridges and the logic take 1 ns, the longest delay that the logic is built for. With 10 ps,
+* ngspice rejected a step after the logic had advanced at every DCLK edge at ff_cold.
 .param period=25n
 .param hold=28
 .param release={50n + hold*period + 18n}

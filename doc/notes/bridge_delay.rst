@@ -3,7 +3,9 @@ Bridge delay
 
 The logic changes the force code on the rise of DCLK and the tap select on its fall, and the phase latches
 in kradc_daclogic and kradc_calmux take them only in p1 and p2. To show that no bridge delay from 0 to 1 ns
-moves a sample, ``make bridge1ns`` reruns the adc bench at tt with every bridge and d_cosim delay at 1 ns.
+moves a sample, the adc bench at tt was run with every bridge and d_cosim delay at 10 ps and at 1 ns. The
+adc and startup benches now use 1 ns, because with 10 ps ngspice rejected a step behind the logic at every
+DCLK edge at ff_cold (run_time.rst), and ``make bridge10ps`` reruns the adc bench at tt with 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +20,7 @@ moves a sample, ``make bridge1ns`` reruns the adc bench at tt with every bridge 
      - 2.5616
      - 1.2218
      - 1.1775
-   * - bridge delays 1 ns (``make bridge1ns``)
+   * - bridge delays 1 ns (the same run with ``--at tbridge=1n``)
      - 56
      - 2.5616
      - 1.2218

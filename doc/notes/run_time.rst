@@ -108,8 +108,8 @@ dropped about 0.75 mV at the macro's 1.5 mA, which no row can see, and power is 
 source's current. 100 pF of decoupling behind the resistor, and abstol at 1e-10, had only moved the stop
 (to 38.5 and 43.6 ns).
 
-Rejected steps behind the logic at ff_cold (open)
--------------------------------------------------
+Rejected steps behind the logic at ff_cold
+------------------------------------------
 
 In the same CI run the adc bench at ff_cold logged 'XSPICE time is behind vtime' 95 times after reset
 release, first at 785 ns, and its post script refused the run, so cal_clocks, convert and residual_lsb
@@ -122,8 +122,17 @@ analog time up by about 1 ps behind the logic. With ``xtrtol=5`` in place of 7 t
 at the same instants, nine between reset release and 975 ns with either setting, so the larger
 truncation tolerance is not their cause. The step that carries DCLK across the threshold is
 the one with every phase edge of the converter in it, and at ff_cold's fast edges it is rejected after
-the logic has been run to its end. Still open: moving the logic's input event off the phase edges (a
-delayed copy of DCLK at the bridge), or a breakpoint at each DCLK crossing.
+the logic has been run to its end.
+
+The first 900 ns of the CI run's ff_cold deck were rerun (``ngspice -b`` on a copy). As it stood, it
+logged the message 7 times, 5 of them after reset release. With DCLK passed to the bridge through four
+kit buffers, the rejections came at the same cadence 0.15 ns later (6 times), so the edges of the
+converter are not their cause: each follows the DCLK crossing wherever it lies. With every bridge and the
+logic at a 1 ns delay in place of 10 ps, the same 900 ns logged none. The likely reason is that the
+logic then schedules its outputs a nanosecond after the input event, beyond any step that ngspice
+rejects at the crossing. The adc and startup benches now set tbridge to 1 ns, the longest delay
+that the logic is built for (bridge_delay.rst), and ``make bridge10ps`` reruns the adc bench at tt with
+10 ps.
 
 CI time with the drawn core
 ---------------------------
