@@ -110,7 +110,7 @@ runs `signoff run` on every configuration in `signoff/` at the same time, and pr
 checks the drawn core (DRC, LVS, extraction and its settling on the extracted netlist).
 
 Other targets: `make corners` (the adc bench at every corner), `make mc` (three mismatch draws at tt),
-`make bridge1ns` (the adc bench at tt with 1 ns bridge delays) and `make stages CORNER=tt` (one adc run
+`make bridge10ps` (the adc bench at tt with 10 ps bridge delays in place of 1 ns) and `make stages CORNER=tt` (one adc run
 decoded stage by stage with model/stages.py, doc/notes/stage_decoder.rst), `make layout` and
 `make layout-png` (the drawn core and its picture, doc/notes/mdac1_layout.rst) and `make crossed` (the
 block benches at the crossed corners, about five core-hours, doc/notes/crossed_corners.rst).
