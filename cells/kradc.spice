@@ -17,12 +17,12 @@ XA1 VDD VSS INP INN T3 T5 T7 T9 T11 T13 CK1 A1Q1 A1Q2 A1Q3 A1Q4 A1Q5 A1Q6 A1QB1 
 * stage 2 samples the stage-1 residue in p2
 * The back-end comparators have half of stage 1's input area, to keep the residue load down.
 XS2 VDD VSS R1P R1N R2P R2N VCMI VCM VREFP VREFN
-+ A2Q1 A2Q2 A2Q3 A2Q4 A2Q5 A2Q6 A2QB1 A2QB2 A2QB3 A2QB4 A2QB5 A2QB6 P2 P2B P2E P2EB P1 P1B VBN VBCN VBCP VBP kradc_mdac cu=4.42u
++ A2Q1 A2Q2 A2Q3 A2Q4 A2Q5 A2Q6 A2QB1 A2QB2 A2QB3 A2QB4 A2QB5 A2QB6 P2 P2B P2E P2EB P1 P1B P1E VBN VBCN VBCP VBP kradc_mdac cu=4.42u
 XA2 VDD VSS R1P R1N T3 T5 T7 T9 T11 T13 P2EB A2Q1 A2Q2 A2Q3 A2Q4 A2Q5 A2Q6 A2QB1 A2QB2 A2QB3 A2QB4 A2QB5 A2QB6 kradc_subadc size=0.5
 
 * stage 3 samples in p1, the flash at the fall of p2e
 XS3 VDD VSS R2P R2N R3P R3N VCMI VCM VREFP VREFN
-+ A3Q1 A3Q2 A3Q3 A3Q4 A3Q5 A3Q6 A3QB1 A3QB2 A3QB3 A3QB4 A3QB5 A3QB6 P1 P1B P1E P1EB P2 P2B VBN VBCN VBCP VBP kradc_mdac cu=3.6u
++ A3Q1 A3Q2 A3Q3 A3Q4 A3Q5 A3Q6 A3QB1 A3QB2 A3QB3 A3QB4 A3QB5 A3QB6 P1 P1B P1E P1EB P2 P2B P2E VBN VBCN VBCP VBP kradc_mdac cu=3.6u
 XA3 VDD VSS R2P R2N T3 T5 T7 T9 T11 T13 P1EB A3Q1 A3Q2 A3Q3 A3Q4 A3Q5 A3Q6 A3QB1 A3QB2 A3QB3 A3QB4 A3QB5 A3QB6 kradc_subadc size=0.5
 XA4 VDD VSS R3P R3N T2 T4 T6 T8 T10 T12 T14 P2EB A4Q1 A4Q2 A4Q3 A4Q4 A4Q5 A4Q6 A4Q7 kradc_flash size=0.5
 

@@ -1,7 +1,7 @@
 * kradc back-end MDAC
 
 .subckt kradc_mdac VDD VSS INP INN OUTP OUTN VCMI VCMO VREFP VREFN
-+ Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6 PS PSB PSE PSEB PA PAB VBN VBCN VBCP VBP cu=4.42u
++ Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6 PS PSB PSE PSEB PA PAB PAE VBN VBCN VBCP VBP cu=4.42u
 
 * input switches onto the bottom plates, opened last
 * Quarter size: 5 kohm on 30 fF lags the residue by 0.15 ns, and each switch loads it
@@ -59,8 +59,10 @@ XDRV VDD VSS Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6 PA PAB
 * The OTA's defaults are the back end's: a 30 um input pair and 1 um NMOS cascodes. A 60 um pair
 * set beta near 0.1, and its gate-drain overlap onto a cascode source that follows the output by 5%
 * added about 1 fF of feedback capacitance, 3.6% of gain at 30 fF (backend_gain.rst).
+* The CMFB's Cs leaves on the early amplify phase PAE, before the next stage's comparators latch
+* and pull charge off the outputs.
 XRS OUTP OUTN PS PSB VDD VSS kradc_sw size=0.25
-XOTA VDD VSS SUMN SUMP OUTP OUTN VCMO PS PA VBN VBCN VBCP VBP kradc_ota
+XOTA VDD VSS SUMN SUMP OUTP OUTN VCMO PS PAE VBN VBCN VBCP VBP kradc_ota
 
 * wire estimates: residue lines to the next stage and its comparators, 40 um each
 XWP OUTP VSS cparasitic c=8f

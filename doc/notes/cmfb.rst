@@ -58,14 +58,15 @@ Common-mode kick at every phase edge (open)
   start of each phase and recovers with a time constant of 2 ns (stage 1 amplifying) to 4 ns (stage 2
   amplifying, and every stage while it samples). The errors at the next stage's sampling instant over the
   last five conversions before 700 ns were -1 to 27 mV in stage 1, 22 to 31 mV in stage 2 and 10 to
-  25 mV in stage 3, against 10 mV. The cause of the kick is not found yet. A step of that size in under
-  1 ns needs about the whole tail current, so it comes from the OTA core rather than from switch charge.
+  25 mV in stage 3, against 10 mV. The steps come from the comparators that read each residue, not from
+  the OTA core (see "Common-mode offset from the next stage's comparators").
 
 Slow stage-1 CMFB loop (open)
   The loop bench puts the stage-1 CMFB crossover at 4.9 to 5.3 MHz at tt, ss_hot and ss_cold, against
   37 to 70 MHz in stages 2 and 3, although the capacitive division of the two differs by less than 2
   times. Its margin is large (66 to 96 deg), but a 5 MHz loop cannot clear a phase-edge kick within a
-  phase.
+  phase. On the present cells the stage-1 CMFB crosses at 36.9 MHz with 106.5 deg, against 44.1 and
+  65.7 MHz in stages 2 and 3 (``signoff sim signoff/kradc.toml loop --corner tt``).
 
 Loop bench read before the start-up ended
   The first loop runs read the switched operating point after 21 conversions. At ss_cold the output
@@ -98,6 +99,7 @@ Stage-1 common-mode offset in the switched circuit (open)
   not show. The stage-1 CMFB loop crosses at 6.8 MHz (loop bench, tt), so the kick at each phase edge has
   not died out by the sampling instant, and that is the first thing to check. At ss_hot it crosses at
   7.0 MHz, against 42 to 62 MHz in stages 2 and 3.
+  The offset is explained under "Common-mode offset from the next stage's comparators".
 
 Gain at ss_hot
   With the tail at about 125 mV the least gain over the swing fell from 43.6 dB to 39.6 dB at ss_hot
@@ -132,3 +134,94 @@ Common mode lost at ss_cold: bias start-up
   and 56 calibration clocks. The startup bench at ss_cold now runs through the ramp and settles in 31
   clocks (``signoff sim signoff/kradc.toml adc startup --corner ss_cold``, cells at commit 54df743 with
   XMSUC added).
+
+Common-mode offset from the next stage's comparators
+  Left undisturbed, the stage-1 CMFB holds its output common mode within 0.4 mV of VCM. The offset at the
+  next stage's sampling instant comes from the comparators that read the residue. They latch on the fall of
+  the next stage's early phase (P2E for the stage-1 and stage-3 residues, P1E for the stage-2 residue), and
+  as their tails fall, their input devices draw charge from the residue lines. In the settle bench at tt,
+  P2E fell at 860.20 ns, and between 860.29 and 860.47 ns the stage-1 outputs fell by 76 and 165 mV. Cs is
+  still joined then, because its switches open on P2, which falls from 860.33 ns, and their PMOS devices
+  open last, on the complement that kradc_ota makes from P2. Cs must leave each amplify phase with the
+  charge that it brought, so the common mode before the kick settles high by the part of the kick that
+  appears across Cs. That part is large because the CMFB node carries the load gates and hardly moves. Cs
+  held 0.1475 V (VBP - VCMO) when it left at 860.5 ns, as it does when refreshed, but 0.114 V at the
+  sampling instant. When P2E rises, the same comparators reset and lift the outputs by about 110 mV. Those
+  two steps are the phase-edge kicks above, and the 2 to 4 ns recovery is the CMFB loop.
+
+  The stage-2 residue shows the same kick from stage 3's sub-ADC (-150 to -190 mV on each line at the fall
+  of P1E), and the stage-3 residue from the flash (-160 to -270 mV at the fall of P2E). The tail of every
+  OTA sits at the edge of saturation (0.09 to 0.12 V), and stage 3's summing nodes sit 17 to 26 mV below
+  VCMI while it amplifies. That alone moves its tail current from 202 to 189 uA.
+
+  The runs below are the settle and backend benches with the stage nodes saved, each ended before its first
+  held phase (at 880 and 930 ns), at tt unless named. The figure is the largest distance of the common mode
+  from VCM at the next stage's sampling instants from 700 ns on, 7 to 9 instants a stage.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Cells
+       - Stage 1
+       - Stage 2
+       - Stage 3
+     * - as they are
+       - 33.9 mV
+       - 30.8 mV
+       - 42.1 mV
+     * - as they are, stage 2's sub-ADC not clocked
+       - 0.4 mV
+       -
+       -
+     * - Cs joined by the stage's early amplify phase (P2E, P1E, P2E)
+       - 0.3 mV
+       - 3.3 mV
+       - 17.6 mV
+     * - as they are, ff_cold
+       - 51.4 mV
+       - 47.3 mV
+       - 63.7 mV
+     * - Cs joined by the early amplify phase, ff_cold
+       - 0.9 mV
+       - 1.8 mV
+       - 15.6 mV
+     * - Cs joined while the stage samples, Cc at 100 and 80 fF
+       - 1.4 mV
+       - 6.4 mV
+       - 34.0 mV
+     * - Cs joined while the stage samples, Cc and Cs at 50 and 40 fF
+       - 6.0 mV
+       - 16.7 mV
+       - 64.4 mV
+     * - the same with RTAIL at 17 um (tail at 0.16 V)
+       - 6.8 mV
+       - 16.4 mV
+       - 34.5 mV
+
+  The fix is to take Cs off the outputs before the comparators latch, on the early amplify phase. The
+  back-end stages now do so: kradc_mdac has a port PAE for its early amplify phase (P1E in stage 2, P2E
+  in stage 3), and its OTA joins Cs on it. The backend bench at tt then gives 2.14 mV in stage 2 and
+  15.63 mV in stage 3 (30.77 and 42.06 mV before), with backend_error_mv at 0.516 (0.511 before) and
+  stage gains of 3.749 and 3.773 (``signoff sim signoff/kradc.toml backend --corner tt``). Stage 3 still
+  misses the 10 mV. Its error varies with the residue, and 6 to 8 mV of it is the CMFB node standing
+  above VBP to make up the tail current that its low summing nodes cost. A tail in saturation is the next
+  step there.
+
+  Stage 1 was tried the same way, with a port P2E on kradc_mdac1_core and kradc_mdac1, and it is not
+  kept. On the schematic core the stage-1 common mode at stage 2's sampling instant fell to 1.0 mV
+  (settle bench, tt, ``--schematic``), but the settle bench then refused the step, because the residue
+  moved by 0.8 mV differentially in the 70 ps before P2E crossed mid-supply, twice the 0.1% band. The
+  likely source is the Cs switch on the higher output, which turns off early in the fall of P2E, before
+  stage 2's top-plate switch. On the extracted core the common mode at the sampling instant was 22 mV
+  below VCM, against 5.5 mV with Cs on P2 (settle bench, tt, extracted), and the held residue drifted by
+  0.2 mV in 10 ns. The drawn CMFB node couples 4.3 fF to OUTN, less to OUTP, and 37 fF to VDD, which the
+  schematic lacks, but that difference was not traced further. Stage 1 keeps Cs on P2 until a switch
+  timing that opens Cs after stage 2 samples and before its comparators latch is drawn. The back-end
+  stages may see the same early kick on their next stage's sample. Their fitted gains in the backend
+  bench moved by under 0.2%.
+
+  Joining Cs while the stage samples also avoids the kick, because Cs then leaves when P1 falls, with the
+  residue lines quiet. The amplify phase then runs on Cc alone, so any change between the phases in the gate
+  voltage that the loads need reaches the outputs 9 to 27 times larger, the inverse of the CMFB node's
+  division. Stage 3's tail current changes by 8 uA between the phases, and the tail raised to 0.16 V still
+  leaves 2.2 mV of gate change in stage 3 and 1.4 mV in stage 2, so that scheme is not used.

@@ -44,3 +44,8 @@ The blocks follow the plan's table, with these changes.
      - Half-size back-end comparators halve the gate load that six comparators put on each residue line.
        The plan places their larger offset inside the residue budget once the common mode holds, which
        the budget bench does not show yet (residue_budget.rst).
+   * - kradc_mdac
+     - Port ``PAE`` added after ``PAB``: the early amplify phase, P1E in stage 2 and P2E in stage 3. The
+       OTA joins its CMFB's Cs to the outputs on that phase.
+     - Cs must leave the outputs before the next stage's comparators latch and pull charge off them
+       (cmfb.rst, "Common-mode offset from the next stage's comparators").
