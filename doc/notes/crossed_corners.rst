@@ -55,8 +55,8 @@ folder (build/work/crossed/BENCH/CORNER.log) with the command, the state of cell
 everything that signoff printed, and build/work/crossed/summary.md collects the latest run of each pair.
 The script exits non-zero when any run misses a row or prints no figure.
 
-The whole set takes five to six core-hours, about three hours on two cores, most of it in the gain, loop,
-clkgen and aperture benches (9 to 20 minutes each at a crossing on this machine). The converter benches
+The whole set takes about four core-hours, two hours on two cores, most of it in the gain, loop, clkgen
+and aperture benches (6 to 20 minutes each at a crossing on this machine). The converter benches
 (adc, startup and settle, 20 to 60 minutes each) are not part of the set.
 
 .. list-table::
@@ -110,8 +110,11 @@ mirror supply dropped by 10% at 1.1 us (1.5% drift).
 Results
 -------
 
-Every figure is from the schematic, with the cells as they stood at the time of the run (see "Cell state"
-below). A dash means that the bench was not run at that corner.
+Every figure is from the schematic. The switch, calmux and offset figures and ladder at ss_cold_high come
+from runs in earlier states of the cells (see "Cell state" below), but the cells that those benches place
+are the same at commit 68436d7. Every other figure is from a run on the cells of commit 68436d7,
+with no change in cells/ (sha1 of ``cells/*.spice`` add9ac232584), made with ``python3 benches/crossed.py
+--bench BENCH --corner CORNER``. Its log is build/work/crossed/BENCH/CORNER.log.
 
 .. list-table::
    :header-rows: 1
@@ -167,15 +170,15 @@ below). A dash means that the bench was not run at that corner.
    * - ladder_kickback_mv
      - 0.1 mV
      - 0.0194
-     - \-
-     - \-
-     - \-
+     - 0.0254
+     - 0.0257
+     - 0.0208
    * - gap12_ns, gap21_ns
      - 0.25 ns
      - 0.353, 0.364
      - 0.366, 0.374
-     - \-
-     - \-
+     - 0.372, 0.382
+     - 0.369, 0.379
    * - offset_sigma_mv, 5 draws
      - 12 mV
      - 6.08
@@ -184,33 +187,34 @@ below). A dash means that the bench was not run at that corner.
      - 6.78
    * - ota_gain_db
      - 40 dB
-     - 50.5
+     - 49.1
      - no figure (unmet)
-     - \-
-     - \-
+     - 45.3
+     - 45.5
    * - dm_phase_margin_deg, cm_phase_margin_deg
      - 60 deg, 45 deg
-     - no figure (unmet)
-     - 93.1, 102.0
-     - \-
-     - \-
+     - 88.2, 85.0
+     - 89.9, 101.2
+     - 88.6, 88.9
+     - 89.1, 98.2
    * - sample_skew_ps, decision_ns
      - +-50 ps, 0.5 ns
-     - \-
-     - \-
-     - \-
-     - \-
+     - 29.8, 0.258
+     - 8.5, 0.270
+     - 17.3, 0.260
+     - no figure (unmet), 0.260
    * - bias_start_clocks (bias_ua)
      - 32 clocks (the script's)
-     - 2.3 (20.5 uA)
-     - 0.7 (20.2 uA)
+     - 2.6 (20.5 uA)
+     - 1.0 (20.2 uA)
+     - 2.1 (20.3 uA)
      - 1.9 (20.3 uA)
-     - 1.6 (20.3 uA)
 
-The bias bench was also run at two sign-off corners for comparison: 3.2 clocks (19.1 uA) at ss_cold and
-1.7 clocks (20.3 uA) at tt (``signoff sim build/work/crossed/crossed.toml bias --corner ss_cold -j 1 --out
-build/work/crossed/bias_locked/ss_cold``). So the bias block alone starts within 4 clocks at -40 C and
-both supplies with the present start-up devices.
+The bias bench was also run at two sign-off corners in state D for comparison: 3.2 clocks (19.1 uA) at
+ss_cold and 1.7 clocks (20.3 uA) at tt (``signoff sim build/work/crossed/crossed.toml bias --corner
+ss_cold -j 1 --out build/work/crossed/bias_locked/ss_cold``). With the replicas of commit 68436d7 the
+block starts within 3 clocks at every crossing, and VCMI settles at 0.420 V (ff_hot_low) to 0.601 V
+(ss_cold_high).
 
 The two switch rows with the least margin are boot_stress_v at ss_cold_high (1.411 V against
 1.42 V, because the boosted gate follows the 1.32 V supply) and vrefp_r_ohm at ss_cold_high (946 ohm
@@ -220,56 +224,70 @@ is 8.8, 10.5, 11.4 and 8.6 mV (in the order of the table), about three standard 
 comparator at the +250 mV threshold may carry a systematic offset, which no row holds and which the
 40-draw run at tt can confirm.
 
+The sampling skew stays within 30 ps at every crossing that gives a figure. Its largest value is at
+ss_cold_high (29.8 ps, a 73.1 ps aperture after CK1 less a 43.3 ps CK1 lead), and it is smallest at
+ff_hot_low (8.5 ps). The static trip point of the +50 mV comparator lies at 59.3 to 61.2 mV.
+
+The loop bench printed no margin at ss_cold_high on the cells of state A, because its held operating point
+fell back to ngspice's transient operating point with the supply at 0 V. The bench now holds the bias
+lines at their transient values for the operating point. On the cells of commit 68436d7 the held common
+modes at ss_cold_high are 0.601 V in all three stages with the CMFB nodes at 0.790 V, as in the switched
+run, and both margins are met.
+
+The ladder and clkgen figures were also made to fail, in copies of the tt_wcs run decks. With every
+ladder segment 100 times longer, the ladder bench printed ``kickback_mv = 43.1`` against the 0.1 mV row.
+With the clkgen transient cut to 67 ns, before the third fall of p1, it printed no value for gap12_ns.
+The aperture run at tt_bcs, the gain run at ff_hot_low (see "Failures" below) and the loop run of state A
+at ss_cold_high are the refused cases of the other three benches.
+
 Failures
 --------
 
+Sampling skew at tt_bcs
+  The aperture bench printed ``sample_skew_ps = nan``, because one decision of its searches was still at
+  mid-rail when its run ended at 18.5 ns, 0.69 ns after CK1 rose. A copy of the run deck that repeats the
+  four search steps nearest the trip and flip points shows that it was the first step of the static trip
+  search. Its input of 60.0 mV lies 0.23 mV under the 60.23 mV trip point, and at the end of the run v(a1q4)
+  less v(a1qb4) was still -0.362 V against the 0.6 V that counts as decided. It reached -1.200 V by 19 ns.
+  The two ramp steps nearest the flip point, 37.5 ps and 31.25 ps before the fall of P1E, had decided to
+  1.196 V or more by then. So the comparator is slow only for an overdrive a fortieth of the 10 mV at which
+  decision_ns is held (0.260 ns here), and the bisection's fixed first point happens to lie that close to
+  the trip point at this crossing (it lies 1.2 mV away at tt_wcs). This is a fault of the bench, not of the
+  comparator. The static search must give a near-balanced step more time, or take a late decision at its
+  first point as the trip point. The run is deterministic, so it gives the same result when it is repeated.
+
 OTA gain at ff_hot_low
-  The gain bench printed no figure, because the stage-1 residue spanned only -0.375 to +0.376 V against
-  the +-0.38 V that the row asks for. Its least segment gain was 39.94 dB, centred at -0.33 V, and 40.95 dB
-  at +0.33 V, against 44.8 dB at mid-scale. The output common mode sat 58 to 78 mV above VCM at the
-  sampling instants. A DC copy of the stage-1 OTA with the bias block at ff_hot_low (outputs forced, the
-  CMFB node set for zero common-mode current, device operating points read from PSP) shows the PMOS
-  cascode of the rising output leaving saturation: XM5 has 81 mV across it against a saturation voltage
-  of 167 mV with the common mode at 0.67 V and -0.38 V out, and 141 mV against 162 mV with the common mode
-  at VCM. The PMOS loads XM7 and XM9 sit at the edge (155 mV against 150 mV) even at mid-scale, and the
-  tail XM0 is at 110 mV against 174 mV. At 1.08 V the PMOS stack has too little room above a
-  0.79 V output, and the high common mode takes another 70 mV of it. The first things to look at are the
-  output common-mode error in this bench and the drain voltage that RLOAD gives the loads at 1.08 V.
+  The gain bench still prints no figure on the cells of commit 68436d7, because the stage-1 residue spans
+  only -0.377 to +0.378 V against the +-0.38 V that the row asks for. Its least segment gain is 39.85 dB,
+  centred at -0.33 V, and 40.44 dB at +0.33 V, against 43.0 dB at mid-scale, so the segment at -0.33 V would
+  miss the 40 dB row even with the span met. The output common mode sits 44 to 60 mV above VCM at the
+  sampling instants. A DC copy of the stage-1 OTA, with its stage-1 parameters and the bias block at
+  ff_hot_low, shows the PMOS cascode of the rising output leaving saturation, as it did on the earlier
+  cells. At a common mode of 0.66 V and -0.377 V out, XM5 has 92 mV across it against a saturation voltage
+  of 167 mV (111 mV against 165 mV at -0.33 V), while at mid-scale with the common mode at VCM it has 327 mV
+  against 161 mV. The PMOS loads XM7 and XM9 sit at the edge even at mid-scale (153 mV against 150 mV), and
+  the tail XM0 is at 123 mV against 174 mV. At 1.08 V the PMOS stack has too little room above the 0.85 V
+  that the high output reaches, and the common mode 60 mV above VCM takes part of it.
 
-Loop margins at ss_cold_high
-  The loop bench printed no margin, because every loop gain read -219 dB at 100 kHz. The switched
-  transient was healthy (output common modes 0.601 V in all three stages), and the gain bench at the same
-  corner reads 50.5 dB, so the OTA works there. The held operating point is what fails: in the run log
-  both operating points after the transient fall through dynamic gmin, true gmin and source stepping to
-  ngspice's transient operating point, whose result holds the supply at 0 V (a copy of the run deck that
-  skips the transient and prints the operating point reads v(vdd) = 0, VBN 11 mV and the outputs at
-  0.36 V). The first held operating point of that copy converges through dynamic gmin stepping with the
-  bias running (VBN 0.384 V, outputs 0.62 V, CMFB node 0.790 V), and the second pass fails again. The
-  sign-off ss_cold runs show the same "no crossover", which is likely the same failure. This is a fault
-  of the bench at -40 C, not of the OTA, and the bench has to refuse an operating point that did not
-  converge rather than measure it.
-
-Both diagnostic decks are scratch copies under build/work/crossed/diag, run from that folder with the
+The diagnostic decks are scratch copies under build/work/crossed/diag, run from that folder with the
 run folder's .spiceinit and cells.spice beside them:
 
-- ``ROOT=/work/main ngspice -b loop_op_ss_cold_high.sp`` is the loop run deck of ss_cold_high with the
-  transient and its measures replaced by the values that the run printed (sp1 to oc3), stopped after the
-  second held operating point with the bias and stage-1 nodes printed.
-- ``ROOT=/work/main ngspice -b ota_dc_ff.sp`` holds kradc_bias, the bench mirror and one kradc_ota
-  (``size=2``, amplify phase) at ff_hot_low. Both inputs sit at VCMI, the outputs are forced to the
-  common mode and residue set by ``.param cm vod``, a DC sweep of the CMFB node finds zero common-mode
-  current, and the operating point prints vds, vdss and ids of XM0 to XM10. It was run at cm 0.6 and
-  0.67 V and vod 0, -0.33 and -0.38 V.
+- ``ngspice -b aperture_tt_bcs.sp`` is the aperture run deck of tt_bcs with its searches replaced by the
+  four steps at 60.0 mV and 60.47 mV (static) and 37.5 ps and 31.25 ps before the fall of P1E (ramp at
+  the 60.23 mV trip point). Each runs to 20 ns and prints v(a1q4) less v(a1qb4) at 18.5, 19 and 20 ns.
+- ``ngspice -b ota_dc_ff.sp`` holds kradc_bias, the bench mirror and one kradc_ota with the stage-1
+  parameters (``size=2``, ``wpair=60u lpair=0.2u lcasn=0.5u``, amplify phase) at ff_hot_low. Both inputs
+  sit at VCMI, the outputs are forced to a common mode and residue, a DC sweep of the CMFB node finds zero
+  common-mode current, and the operating point prints vds, vdss and ids of the tail, the cascodes and the
+  loads. It runs at a common mode of 0.6 V with no residue, and at 0.66 V with -0.33 V and -0.377 V.
 
 Not run
 -------
 
-The runs above took about 110 core-minutes, gain, loop and clkgen alone 9 to 20 minutes each. The
-following were left out to hold the cost there, and are open:
+Every pair of the set has been run. These stay open:
 
-- aperture at every crossing (about 13 minutes a run at tt),
-- gain and loop at tt_wcs and tt_bcs,
-- ladder and clkgen at tt_wcs and tt_bcs, and ladder at ff_hot_low,
+- sample_skew_ps at tt_bcs, which has no figure until the aperture bench's static search can finish a
+  near-balanced decision (see "Failures" above),
 - the adc, startup and settle benches, which run the whole converter for 20 to 60 minutes each.
 
 Cell state
@@ -278,7 +296,9 @@ Cell state
 Other cells changed while these runs were made. kradc_boot and kradc_calmux were split so that their plate
 devices moved into kradc_mdac1_core, a second start-up device (XMSUC) was added to kradc_bias, and
 kradc_ota took parameters for its input pair and NMOS cascodes, which kradc_mdac sets for the back end.
-Every run's log records ``git diff --stat -- cells/`` at its start, and four states were used.
+Then the back end moved to a half-width input pair and 1 um NMOS cascodes, stage 1 to a 0.2 um pair, and
+the VCMI replicas of kradc_bias to the new pair density. Every run's log records ``git diff --stat --
+cells/`` at its start, and five states were used.
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +320,13 @@ Every run's log records ``git diff --stat -- cells/`` at its start, and four sta
    * - D
      - as C, with XMSUC now in HEAD (5 files changed, 34 insertions, 87 deletions)
      - offset at ss_cold_high, bias at every crossing
+   * - E
+     - no change, HEAD at commit 68436d7 (sha1 of ``cells/*.spice`` add9ac232584)
+     - aperture, gain, loop, clkgen and bias at every crossing, ladder at ff_hot_low, tt_wcs and tt_bcs
 
-kradc_ota's new parameters default to the earlier sizes, and the gain and loop benches place the OTA
-without them, so those benches ran the same OTA in every state. The switch bench first stopped at
-ss_cold_high with 'Too many parameters for subcircuit type "kradc_calmux"', because the cell's ports had
-changed before its bench did, and it was run again a quarter of an hour later.
+The gain, loop, clkgen and bias runs of states A to D were repeated in state E, because kradc_ota and
+kradc_bias changed after them. Their earlier figures are replaced in the table above. The switch, calmux,
+offset and ladder runs were not repeated. Each run folder holds the netlist of the cells that its bench
+placed (cells.spice), and kradc_boot, kradc_calmux, kradc_sw, kradc_ladder, kradc_cmp and kradc_clkgen in
+those runs are the same as in state E. The plate devices that the switch, calmux and ladder benches
+carried then are the devices that they now take from benches/plates.inc.
