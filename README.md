@@ -106,8 +106,9 @@ make check   # signoff run signoff/kradc.toml
 
 `.ci/run` builds the d_cosim library from source, draws the stage-1 core (`make layout`), runs `make test`,
 runs `signoff run` on every configuration in `signoff/` at the same time, and prints `signoff/pending`.
-`signoff/kradc.toml` holds the converter's rows on the schematic, and `signoff/kradc_mdac1_core.toml`
-checks the drawn core (DRC, LVS, extraction and its settling on the extracted netlist).
+`signoff/kradc.toml` holds the converter's rows, simulated with the stage-1 core's extracted netlist and
+every other block's schematic, and `signoff/kradc_mdac1_core.toml` checks the drawn core (DRC, LVS,
+extraction, and its settling on the extracted netlist alone in benches/settle_core.sp).
 
 Other targets: `make corners` (the adc bench at every corner), `make mc` (three mismatch draws at tt),
 `make bridge10ps` (the adc bench at tt with 10 ps bridge delays in place of 1 ns) and `make stages CORNER=tt` (one adc run
