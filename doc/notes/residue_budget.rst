@@ -174,3 +174,204 @@ Each millivolt of threshold error costs 4 mV of residue and each millivolt of OT
 Stage 3 at tt must come down by 40 mV. That takes 10 mV less threshold error, which is the whole
 common-mode term, or a beta of 0.15 (24 mV less) together with 4 mV less threshold error. Stage 1 at tt
 needs 3.6 mV less threshold error.
+
+The OTA figures in the table above predate the later input-pair changes of kradc_ota. With the present
+OTAs the budget bench gives OTA offset sigmas of 2.19 and 1.68 mV and input capacitances of 219 and 95 fF
+at tt (size 2 and size 1), and betas of 0.131, 0.140 and 0.115 (run of the trial below, whose OTAs are
+the present ones). The converter's results table in the README holds the present budget figures.
+
+Comparator common-mode term (tried, not kept yet)
+-------------------------------------------------
+
+With one tail for both pairs of kradc_cmp, a common-mode step D of the residue raises the input pair's
+overdrive by nearly D, while the threshold pair's stays. For square-law devices the flip point then moves
+by about D x (threshold) / (input-pair overdrive). At the 250 mV threshold and about 0.2 V of overdrive
+that is 12 mV for the 10 mV that the common-mode row allows. The term is systematic. The comparator alone
+on nominal devices (no mismatch), in the budget bench's own sources, shows the same shift as the mismatch
+draws: 12.1 mV at tt and 15.9 mV at ss_cold for size 1, against 12.10 and 15.87 mV in the draws.
+
+Two changes cut the term. Longer and narrower input devices at the same gate area raise the overdrive,
+and the shift falls as the length grows. A tail switch for each pair does more. The input pair's source
+then follows its own common mode, and its tail switch takes up most of the step, so the input pair's
+current and gm hardly change. The remaining 6 mV at tt hardly depends on the input devices' length.
+Each row below is from a deck that holds the comparator alone on nominal devices and on the budget
+bench's sources, with the flip search refined to 10 steps. Its decision delay is taken at 10 mV beyond each
+variant's own flip point, from the clock's mid-point to an output's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input devices, tail switch
+     - Mean at the taps, size 1, tt (mV)
+     - Shift at +10 mV, size 1 and 0.5, tt (mV)
+     - Shift at +10 mV, size 1 and 0.5, ss_cold (mV)
+     - Decision, size 1 and 0.5, ss_cold (ns)
+   * - 14 um x 0.6 um, one 8 um tail
+     - 8.1
+     - 12.1, 10.1
+     - 15.9, 13.5
+     - 0.485, 0.479
+   * - 8.4 um x 1 um, one 8 um tail
+     - 0.3
+     - 10.0, 8.6
+     - 13.1, 11.6
+     -
+   * - 5.6 um x 1.5 um, one 8 um tail
+     - -5.9
+     - 7.9, 7.1
+     - 11.8, 10.6
+     -
+   * - 4.2 um x 2 um, one 8 um tail
+     - -8.9
+     - 6.0, 6.1
+     - 9.8, 9.4
+     -
+   * - 14 um x 0.6 um, one 16 um tail
+     - 14.3
+     - 10.5, 9.1
+     - 13.8, 12.0
+     -
+   * - 14 um x 0.6 um, one 4 um tail
+     - 1.9
+     - 14.5, 11.8
+     - 18.4, 15.9
+     -
+   * - 14 um x 0.6 um, two 4 um tails
+     - 5.6
+     - 5.5, 6.3
+     - 8.1, 8.9
+     - 0.527, 0.499
+   * - 14 um x 0.6 um, two 8 um tails
+     - 10.7
+     - 6.3, 6.8
+     - 8.6, 9.4
+     - 0.473, 0.471
+   * - 10 um x 0.84 um, two 6 um tails
+     - 3.6
+     - 6.1, 6.8
+     - 8.4, 9.1
+     - 0.508, 0.521
+   * - 8.4 um x 1 um, two 4 um tails
+     - 0.1
+     - 6.0, 6.6
+     - 8.0, 8.9
+     - 0.558, 0.574
+   * - 8.4 um x 1 um, two 6 um tails
+     - 0.9
+     - 6.4, 6.8
+     - 8.5, 9.1
+     - 0.530, 0.558
+
+The mean at the taps is the kick into the bench's 50 ohm source, and it falls with the longer devices.
+The split tail costs decision time, because each tail switch carries the current of one pair alone.
+The aperture bench reads about 10% less than this scratch deck (0.436 ns for the shared tail at ss_cold),
+so a variant must stay near 0.53 ns here to hold the 0.5 ns row.
+
+A kradc_cmp with 8.4 um x 1 um input devices on two 6 um tail switches, one for each pair, was tried.
+Against the shared tail, the budget bench's comparator deck (24 draws, seed 11, tt) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input devices, tail switch
+     - Size-1 mean, shift, sigma (mV)
+     - Size-0.5 mean, shift, sigma (mV)
+     - Threshold error, stage 1 and back end (mV)
+   * - 14 um x 0.6 um, one 8 um tail
+     - 6.83, 12.10, 8.46
+     - 4.42, 10.17, 10.15
+     - 46.95, 47.03
+   * - 14 um x 0.6 um, two 4 um tails
+     - 6.58, 5.63, 11.23
+     - 5.50, 6.35, 6.88
+     - 48.54, 34.51
+   * - 8.4 um x 1 um, two 4 um tails
+     - 1.02, 6.10, 9.65
+     - 1.54, 6.65, 6.21
+     - 38.71, 28.82
+   * - 10 um x 0.84 um, two 6 um tails
+     - 4.52, 6.19, 10.64
+     - 3.29, 6.73, 6.47
+     - 45.27, 31.43
+   * - 8.4 um x 1 um, two 6 um tails
+     - 1.88, 6.46, 10.09
+     - 1.79, 6.87, 6.29
+     - 41.23, 29.55
+
+A split-tail comparator has one device more, so its draws are not the shared tail's. The change of
+sigma between the two kinds (up by a fifth at size 1, down by a third at size 0.5) therefore mixes the
+geometry with the draws. Only the split-tail rows share their draws. The two 4 um tails give the lowest
+threshold error but a decision of about 0.50 ns at ss_cold (0.558 ns in the deck above), so the 6 um tails
+were the ones tried in the benches.
+
+The trial, against the cells as they are, is in the table below. The shared-tail budgets are those of the
+converter's results table (kradc, Results), as are its skew and kickback figures. Its shifts are the
+budget bench's at tt and ss_cold on that cell, and its decision time and static trip at ss_cold are from
+an aperture run on that cell stopped after the decision. Its static trip at tt is from Stage-1 sampling
+skew, section Results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Shared tail, 14 um x 0.6 um
+     - Split tail, 8.4 um x 1 um
+     - Command
+   * - ``residue_budget_v`` at tt, ss_cold, ss_hot, ff_cold (V)
+     - 0.440, 0.428, 0.424, 0.477
+     - 0.417, 0.398, 0.409, 0.437
+     - ``signoff sim signoff/kradc.toml budget --corner CORNER -j 1``
+   * - Shift at +10 mV common mode, size 1 and 0.5, tt (mV)
+     - 12.10, 10.17
+     - 6.46, 6.87
+     - the same, tt
+   * - Shift at +10 mV common mode, size 1 and 0.5, ss_cold (mV)
+     - 15.87, 13.46
+     - 8.56, 9.34
+     - the same, ss_cold
+   * - ``offset_sigma_mv``, 40 draws at tt (mV)
+     - 6.06
+     - 7.23
+     - ``signoff sim signoff/kradc.toml offset --corner tt --samples 40 -j 1``
+   * - ``decision_ns`` at tt and ss_cold (ns)
+     - not run, 0.436
+     - 0.305, 0.489
+     - ``signoff sim signoff/kradc.toml aperture --corner CORNER -j 1``
+   * - ``sample_skew_ps`` at tt (ps)
+     - 16.0
+     - 30.3
+     - the same, tt
+   * - Static trip of the +50 mV comparator, tt and ss_cold (mV)
+     - 60.7, 58.4
+     - 54.6, 53.7
+     - the same
+   * - ``ladder_kickback_mv`` at tt and ss_cold (mV)
+     - 0.023, 0.023
+     - 0.015, 0.016
+     - ``signoff sim signoff/kradc.toml ladder --corner CORNER -j 1``
+   * - Gate capacitance of one input, size 1, clock low and high, tt (fF)
+     - 23.3, 105.8
+     - 17.4, 104.6
+     - AC current at 100 MHz
+   * - Gate capacitance of one input, size 0.5, clock low and high, tt (fF)
+     - 12.0, 53.2
+     - 9.1, 52.9
+     - the same
+   * - Clock load of one comparator, tt (fF)
+     - 18.0
+     - 26.0
+     - the same
+
+The gate capacitance that a comparator puts on a residue line or a tap is from a 100 MHz AC current into
+one input at its operating point, with the clock held low (tail off) and high (decided). The longer
+devices have less overlap, so the clock-low figure falls by a quarter and the decided one by 1%. The two
+6 um tails add 50% of gate to the clock load (18.0 fF to 26.0 fF a comparator at tt, from the same AC
+measurement on CK), which the clock generator's phases would drive in every bank. The clock bench was
+not run with this load.
+
+The split-tail comparator is not in the cells yet. It meets the budget at ss_cold only, leaves the
+decision at ss_cold 11 ps inside its 0.5 ns row, nearly doubles the sampling skew at tt, raises the
+offset sigma over the 6 mV design target, and adds 44% to the clock load of every comparator bank
+before the clock generator has been checked with it. Stage 1 would then be the worst stage at every
+corner (0.417 V at tt), set by three times its 10.1 mV sigma in the 24 draws and 52 mV of OTA offset over
+beta.
