@@ -150,3 +150,9 @@ CI failed on a SIGNOFF OPEN
   exactly 'SIGNOFF PASS' or 'SIGNOFF OPEN', and signoff writes the configuration's name and its counts
   after the verdict. The check now takes the verdict as the line's second word. signoff's own exit code
   (0 for PASS and OPEN) is still checked as well.
+
+The clean-clone run of commit bca518d, with the extracted core in every converter run and the 1 ns
+bridges, took 102 minutes, over the 90-minute bound. The seven adc runs took 42 to 44 minutes of analysis
+each (2530 s at tt, against 2920 s for the same run with 10 ps bridges beside fewer simulations), and
+started first. The startup, settle, block and budget runs followed as cores came free, and the backend
+bench's four runs started last, about 90 minutes in. The drawn core's configuration took 20 minutes.

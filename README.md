@@ -30,57 +30,60 @@ Verilator.
 ## Results
 
 The stage-1 core kradc_mdac1_core is drawn (doc/notes/mdac1_layout.rst), with zero DRC errors and an LVS
-match, but the converter runs below still simulate its schematic. Rows that are not met yet, and parts not
-built yet, are listed in `signoff/pending`, each with its figure and reason.
+match, and every converter run simulates its extracted netlist with the other blocks' schematics. Rows
+that are not met yet, and parts not built yet, are listed in `signoff/pending`, each with its figure and
+reason.
 
-Every figure below is from a clean-clone `.ci/run` of this commit's circuits and benches (commit 0f48803
-with its test fix, `signoff run signoff/kradc.toml` and `signoff run signoff/kradc_mdac1_core.toml`). It is
-on the schematic with estimated wire loads, except the last row, which simulates the drawn and extracted
-core inside the settle bench. You repeat one with `signoff sim signoff/kradc.toml BENCH --corner CORNER`.
+Every figure below is from the clean-clone `.ci/run` of commit bca518d (`signoff run signoff/kradc.toml`
+and `signoff run signoff/kradc_mdac1_core.toml`). The adc, startup, settle and aperture rows simulate
+the extracted stage-1 core, the last row simulates it alone, and the others are on the schematic. You
+repeat one with `signoff sim signoff/kradc.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| convert_typ, convert: peak error of the 32-sample sine | 2 LSB | 2.91 (unmet) | 4.73 (unmet) | 2.44 (unmet) | refused (unmet) | adc |
-| residual_lsb: sine-fit residual | 0.5 LSB rms | 0.74 (unmet) | 1.62 (unmet) | 0.99 (unmet) | refused (unmet) | adc |
-| residual_mismatch_lsb: three mismatch draws at tt | 0.5 LSB rms | 0.92 and 0.96 in draws 1 and 3, draw 2 stopped (unmet) | | | | adc, `--samples 3` |
-| gain: fitted amplitude over the 114 LSB due | 0.85 to 1.05 | 0.873 | 0.841 (unmet) | 0.861 | refused (unmet) | adc |
-| cm_error_mv: output common mode from VCM at the next stage's sampling | 10 mV | 81 (unmet) | 69 (unmet) | 75 (unmet) | refused (unmet) | adc |
-| cal_clocks: reset release to CAL_DONE | 64 clocks | 56 | 56 | 56 | refused (unmet) | adc |
-| power_mw: VDD power while converting | 4 mW | 1.49 | | | | adc |
-| settle_ns: stage-1 residue to 0.1% of the settled value | 11 ns | 10.43 | 11.57 (unmet) | 12.26 (unmet) | 8.67 | settle |
-| settle_cm_mv: stage-1 common mode where stage 2 samples | 10 mV | 49 (unmet) | 17 (unmet) | 36 (unmet) | 64 (unmet) | settle |
+| convert_typ, convert: peak error of the 32-sample sine | 2 LSB | 2.50 (unmet) | 4.39 (unmet) | 2.0016 (unmet) | 3.15 (unmet) | adc |
+| residual_lsb: sine-fit residual | 0.5 LSB rms | 1.20 (unmet) | 1.85 (unmet) | 0.94 (unmet) | 1.33 (unmet) | adc |
+| residual_mismatch_lsb: three mismatch draws at tt | 0.5 LSB rms | 1.08, 1.09, 1.06 (unmet) | | | | adc, `--samples 3` |
+| gain: fitted amplitude over the 114 LSB due | 0.85 to 1.05 | 0.831 (unmet) | 0.817 (unmet) | 0.825 (unmet) | 0.830 (unmet) | adc |
+| cm_error_mv: output common mode from VCM at the next stage's sampling | 10 mV | 47 (unmet) | 47 (unmet) | 46 (unmet) | 75 (unmet) | adc |
+| cm_error_mismatch_mv: the same in the three draws | 10 mV | 45, 39, 47 (unmet) | | | | adc, `--samples 3` |
+| cal_clocks: reset release to CAL_DONE | 64 clocks | 56 | 56 | 56 | 56 | adc |
+| power_mw: VDD power while converting | 4 mW | 1.50 | | | | adc |
+| settle_ns: stage-1 residue to 0.1% of the settled value | 11 ns | 12.02 (unmet) | 13.26 (unmet) | 14.42 (unmet) | 10.06 | settle |
+| settle_cm_mv: stage-1 common mode where stage 2 samples | 10 mV | 5.4 | 25.4 (unmet) | 12.2 (unmet) | 10.5 (unmet) | settle |
 | offset_sigma_mv: stage-1 comparator, 40 draws | 12 mV | 6.06 | | | | offset, `--samples 40` |
 | ota_gain_db: least gain over +-0.4 V | 40 dB | 45.6 | 47.8 | 41.1 | 49.1 | gain |
 | dm_phase_margin_deg | 60 deg | 88.8 | 89.2 | 89.8 | 88.3 | loop |
 | cm_phase_margin_deg | 45 deg | 93.0 | 79.7 | 90.4 | 94.5 | loop |
-| startup_clocks: common modes within 5 mV of VCM, bootstrap caps and bias current within 1% | 32 clocks | no settle (unmet) | stopped (unmet) | no settle (unmet) | no settle (unmet) | startup |
+| startup_clocks: common modes within 5 mV of VCM, bootstrap caps and bias current within 1% | 32 clocks | no settle (unmet) | no settle (unmet) | no settle (unmet) | no settle (unmet) | startup |
 | residue_budget_v: worst inner residue at 3 sigma | 0.4 V | 0.440 (unmet) | 0.428 (unmet) | 0.424 (unmet) | 0.477 (unmet) | budget |
-| backend_error_mv: stage-2 and stage-3 gain error at the input | 0.38 mV | 0.511 (unmet) | 0.452 (unmet) | 0.737 (unmet) | 0.338 | backend |
-| sample_skew_ps: stage-1 comparators' sampling instant after the fall of P1E | +-50 ps | 16.0 | no figure (unmet) | no figure (unmet) | 14.4 | aperture |
-| ladder_kickback_mv: tap disturbance left at the next sampling edge | 0.1 mV | 0.023 | 0.023 | 0.034 | 0.016 | ladder |
-| gap12_ns, gap21_ns: non-overlap gaps with the macro's phase loads | 0.25 ns | 0.371, 0.381 | 0.590, 0.609 | 0.587, 0.602 | 0.244 (unmet), 0.251 | clkgen |
-| settle_ns of kradc_mdac1_core, drawn core in the settle bench | 11 ns | 12.03 (unmet) | 13.27 (unmet) | 14.42 (unmet) | refused (unmet) | settle, signoff/kradc_mdac1_core.toml |
+| backend_error_mv: stage-2 and stage-3 gain error at the input | 0.38 mV | 0.516 (unmet) | 0.460 (unmet) | 0.746 (unmet) | 0.340 | backend |
+| sample_skew_ps: stage-1 comparators' sampling instant after the fall of P1E | +-50 ps | 0.8 | 8.6 | 8.7 | 5.4 | aperture |
+| decision_ns: comparator decision at 10 mV overdrive | 0.5 ns | 0.260 | 0.436 | 0.427 | 0.171 | aperture |
+| ladder_kickback_mv: tap disturbance left at the next sampling edge | 0.1 mV | 0.023 | 0.024 | 0.035 | 0.016 | ladder |
+| gap12_ns, gap21_ns: non-overlap gaps with the macro's phase loads | 0.25 ns | 0.429, 0.440 | 0.684, 0.704 | 0.681, 0.697 | 0.283, 0.290 | clkgen |
+| settle_ns of kradc_mdac1_core, extracted core alone | 11 ns | 11.91 (unmet) | 12.85 (unmet) | 14.40 (unmet) | 9.96 | settle, signoff/kradc_mdac1_core.toml |
 
-"refused" means that the post script stopped on the record. At ff_cold the adc run logged 96 steps that
-ngspice rejected after the logic had advanced, one each clock from 785 ns on, so its codes can't be
-trusted (doc/notes/run_time.rst). "no settle" means that the stage-1 common mode was still more than 5 mV
-from VCM at the end of the 48-clock start-up run (16.5 mV at tt, 6.9 mV at ss_hot, 28.9 mV at ff_cold), and
-"stopped" that the run ended with 'timestep too small' during the supply ramp. The stage decoder splits
-the tt error by stage (doc/notes/converter_error.rst).
+"no settle" means that the stage-1 common mode was still more than 5 mV from VCM at the end of the
+48-clock start-up run (25.5 mV at tt, 30.9 mV at ss_cold, 26.0 mV at ss_hot, 23.9 mV at ff_cold). Every
+converter run now goes through the supply ramp and, at ff_cold, past reset release without a refused
+step (doc/notes/run_time.rst). The stage decoder splits the error by stage (doc/notes/converter_error.rst).
 
-The back-end OTAs moved to a half-width input pair and stage 1 to a 0.2 um pair in this commit. That met
-settle_ns at tt and raised the fitted back-end stage gains from 3.59 and 3.58 to 3.79 and 3.78 at tt,
-but convert_typ, met at 1.93 LSB before, now reads 2.91 LSB at tt, with the residual unchanged at
-0.74 LSB rms. The extracted core's settle row is measured by signoff only once its bench carries no
-undrawn cell, so its figures above come from the row's schematic item, in which the core itself is the
-extracted one.
+The previous clean-clone run (commit f95d746, schematic core) gave 2.91 LSB peak and 0.74 LSB rms at tt.
+Each drawn output carries 83 fF of wiring, and the settling time at tt rose from 10.43 to 12.02 ns. An adc
+run at tt with the extracted core, before the back-end CMFB change, gave 3.02 LSB peak, 1.31 LSB rms and
+back-end common modes of 66 and 78 mV (`signoff sim signoff/kradc.toml adc --corner tt` on the cells of
+commit 9b4a04a). Once the back-end CMFB capacitor leaves before the next stage's comparators latch, those
+fell to 19 and 26 mV (doc/notes/cmfb.rst). Stage 1's common mode, 47 mV from VCM at stage 2's sampling
+instant, is now the largest.
 
 The gain row holds the gain error that the calibration leaves. Its bound keeps the -1 dBFS sine above
 45 dB of SNDR in the plan's error budget at 0.85, and keeps the sine's peaks inside the code range with
 5% to spare at 1.05.
 
-The clean-clone CI run took 88 minutes on this machine, against the 90-minute bound, with the drawn core's
-configuration run beside the converter's. The 30-minute aim is unmet (doc/notes/run_time.rst).
+The clean-clone CI run took 102 minutes on this machine, over the 90-minute bound and the 30-minute aim
+(doc/notes/run_time.rst). Its seven adc runs took 42 to 44 minutes of analysis each, side by side, and the
+back-end bench's four runs came last.
 
 After reset release the macro calibrates in 56 clocks. Hold RST_N low for at least 28 clocks after the
 supply is in range. That was the worst start-up of the first cut (24 clocks at ss_cold and ss_hot) plus
