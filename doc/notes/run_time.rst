@@ -155,4 +155,4 @@ The clean-clone run of commit bca518d, with the extracted core in every converte
 bridges, took 102 minutes, over the 90-minute bound. The seven adc runs took 42 to 44 minutes of analysis
 each (2530 s at tt, against 2920 s for the same run with 10 ps bridges beside fewer simulations), and
 started first. The startup, settle, block and budget runs followed as cores came free, and the backend
-bench's four runs started last, about 90 minutes in. The drawn core's configuration took 20 minutes.
+bench's four runs started last, about 88 minutes in. The drawn core's configuration took about 16 minutes.
