@@ -35,8 +35,9 @@ that are not met yet, and parts not built yet, are listed in `signoff/pending`, 
 reason.
 
 Every figure below is from the clean-clone `.ci/run` of commit bca518d (`signoff run signoff/kradc.toml`
-and `signoff run signoff/kradc_mdac1_core.toml`). The adc, startup, settle and aperture rows simulate
-the extracted stage-1 core, the last row simulates it alone, and the others are on the schematic. You
+and `signoff run signoff/kradc_mdac1_core.toml`). The adc, startup, settle, aperture and clkgen benches
+simulate the extracted stage-1 core with every other block's schematic, the last row simulates the core
+alone, and the other benches are on the schematic. You
 repeat one with `signoff sim signoff/kradc.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
