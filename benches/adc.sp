@@ -63,6 +63,8 @@ Cdn cal_done 0 10f
 * The 1 Tohm shunt on every node keeps the first matrix ordering sparse when the run starts from a
 * dead supply at -40 C, which otherwise made each factorisation 14 times dearer (run_time.rst).
 .option reltol=2e-3 rshunt=1e12
+* KLU gives the same waveforms as the default solver here, about 13% faster (run_time.rst)
+.option klu
 .tran 0.5n {tstop}
 
 .control

@@ -112,7 +112,7 @@ XRLn3 lb2n3 vcm p1 p1b vdd 0 kradc_sw size=0.25
 XRLn4 lb2n4 vcm p1 p1b vdd 0 kradc_sw size=0.25
 XA2 vdd 0 outp outn t3 t5 t7 t9 t11 t13 p2eb a2q1 a2q2 a2q3 a2q4 a2q5 a2q6 a2qb1 a2qb2 a2qb3 a2qb4 a2qb5 a2qb6 kradc_subadc size=0.5
 
-.tran 20p 940n
+.tran 0.1n 940n
 
 .control
 set num_threads=1

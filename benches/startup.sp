@@ -51,6 +51,8 @@ XADC vdda 0 inp inn vrefp vrefn vcm ibias_pin clk rst_n dout0 dout1 dout2 dout3 
 * The 1 Tohm shunt on every node keeps the first matrix ordering sparse when the run starts from a
 * dead supply at -40 C (run_time.rst).
 .option reltol=2e-3 rshunt=1e12
+* KLU gives the same waveforms as the default solver here, about 13% faster (run_time.rst)
+.option klu
 .tran 0.5n {tstop}
 
 .control

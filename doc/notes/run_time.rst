@@ -52,8 +52,10 @@ threshold, and the ordering that is chosen there fills the factors for the rest 
 The whole-converter decks therefore set ``rshunt=1e12``, a 1 Tohm resistor from every node to ground. It
 draws at most 1.3 pA from a node, far below the junction leakage, and gives every diagonal a floor, so the
 first ordering stays sparse. The same 120 ns at ss_cold then took 78 s with 11 s of factorisation. KLU
-orders by structure and would avoid the problem too, but it stopped with 'timestep too small' during the
-supply ramp at ss_cold, with and without the shunt.
+orders by structure and would avoid the problem too, but at first it stopped with 'timestep too small'
+during the supply ramp at ss_cold, with and without the shunt. That stop was the supply node behind
+0.5 ohm (see "Timestep too small during the supply ramp"), and KLU is now used (see "Solver and run
+order").
 
 Truncation-error tolerance
 --------------------------
@@ -156,3 +158,32 @@ bridges, took 102 minutes, over the 90-minute bound. The seven adc runs took 42 
 each (2530 s at tt, against 2920 s for the same run with 10 ps bridges beside fewer simulations), and
 started first. The startup, settle, block and budget runs followed as cores came free, and the backend
 bench's four runs started last, about 88 minutes in. The drawn core's configuration took about 16 minutes.
+
+Solver and run order
+--------------------
+
+The adc and startup benches use KLU. The first 600 ns of the CI run's adc deck at tt (supply ramp and
+most of the reset hold) took 390 s with KLU against 448 s with SPARSE 1.3, with the same 3667
+timepoints, and at ss_cold 482 s against 531 s, side by side on the same cores. At tt the output bits
+were the same and the saved stage nodes (phases, residues, decisions) agreed within 0.9 mV at every
+point. At ss_cold the residues at the last point differed by up to 2.5 mV, in the reset hold, where the
+two step sequences fall on different instants of an edge. The supply
+ramp that used to stop ran through with KLU at six ramp ends from 47 to 53.5 ns, on the CI run's
+decks at ss_cold, at ff_cold and for mismatch draw 2 (18 of 18 runs, ``ngspice -b`` on copies to
+45 ns). The startup bench at tt with KLU printed the same stage-1 error as the CI run (25.48 mV at
+its end).
+
+The other benches keep SPARSE. With KLU the loop bench at tt lost its operating point in the AC runs:
+every stage's differential loop gain stayed below -12 dB, no loop crossed, and the bench printed no
+margin (``signoff sim signoff/kradc.toml loop --corner tt`` with the option in the deck), where the
+same bench on SPARSE crosses at 36.9 to 65.7 MHz. The ngspice set-up of the PDK also warns that KLU
+does not yet serve every simulation, so each bench takes it only after a comparison of its own.
+
+The gain bench had a 20 ps step limit over its whole 940 ns, set by its print step. With a 0.1 ns
+limit it printed 45.648 dB at tt against 45.647 dB before, in 45356 points against 78508
+(``signoff sim signoff/kradc.toml gain --corner tt``).
+
+signoff starts the runs of a configuration in the order of its benches, so the backend bench's four
+runs, listed last, started about 88 minutes into the CI run of commit bca518d and ended it. The
+benches are now listed longest first (adc, aperture, startup, backend, settle, loop, gain, clkgen,
+budget, then the short ones), so that the short runs fill the cores at the end.
