@@ -41,7 +41,8 @@ INNER_RESIDUE_V = 0.2
 STAGE_GAIN = 4
 SIGMAS = 3
 LADDER_KICKBACK_V = 0.002
-SKEW_V = 15e-12 * 42e6
+# allow 25 ps of stage-1 sampling skew at 42 mV/ns, above the aperture bench's 24 ps at ss_cold
+SKEW_V = 25e-12 * 42e6
 UNIT_CAPS = 4
 
 COMPARATOR_SIZES = {"stage1": 1, "backend": 0.5}

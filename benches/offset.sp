@@ -29,21 +29,26 @@ XLqb qb 0 cparasitic c=11f
 
 .control
 set num_threads=1
-save q qb
 
 * bisect the flip point over +-50 mV around the threshold
-let lo = -0.05
-let hi = 0.05
+let span = 0.05
+let lo = -span
+let hi = span
 let step = 0
+let undecided = 0
 while step < 10
   let mid = (lo + hi) / 2
   let vd = 0.25 + mid
   alterparam vdiff = $&vd
   reset
+  save q qb vdd
   tran 10p 13n
   let last = length(time) - 1
   let qend = v(q)[last]
   let qbend = v(qb)[last]
+  if abs(qend - qbend) < v(vdd)[last] / 2
+    let undecided = undecided + 1
+  end
   if qend > qbend
     let hi = mid
   else
@@ -52,7 +57,27 @@ while step < 10
   echo "step $&step: offset $&mid V, q $&qend V, qb $&qbend V"
   let step = step + 1
 end
+
+* refuse a draw whose flip point lies outside the search or whose decision was left at mid-rail
+* A bound that never moved leaves the figure at the window's edge, which would pass as an offset.
+let refused = 0
+if undecided > 0
+  echo "$&undecided decisions were left at mid-rail"
+  let refused = 1
+end
+if lo <= -span * (1 - 1e-9)
+  echo "the flip point lies below the search window"
+  let refused = 1
+end
+if hi >= span * (1 - 1e-9)
+  echo "the flip point lies above the search window"
+  let refused = 1
+end
 let offset = 1000 * (lo + hi) / 2
-echo "offset_mv = $&offset"
+if refused > 0
+  echo "offset_mv = nan"
+else
+  echo "offset_mv = $&offset"
+end
 .endc
 .end

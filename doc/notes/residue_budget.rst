@@ -55,6 +55,9 @@ minus 64 mV in 8 steps (0.5 mV), first with the input common mode at the taps' 0
 above it, which is as far from its taps as the common-mode row lets a residue sit. A draw fails the
 bench when its search never moved one of its bounds (the flip point lies outside the search) or when its
 outputs end a decision less than half the supply apart.
+The offset bench refuses a draw in the same two cases and prints ``offset_mv = nan``, which fails its
+row. On a copy of the configuration whose offset deck searched only plus or minus 1 mV, 35 of the 40
+draws at tt were refused as outside the search, and the row was reported as not measured.
 
 The threshold error of a comparator size at 3 sigma is
 
@@ -62,9 +65,10 @@ The threshold error of a comparator size at 3 sigma is
 
 The magnitudes cover both thresholds of a symmetric pair and a residue common mode on either side of
 the taps. The 2 mV is the ladder and kickback allowance of the design review. The ladder bench holds
-the kick left at a sampling edge on its own row. Stage 1 adds 0.63 mV, because its sub-ADC samples the
-moving input and about 15 ps of skew between the comparator clock and the sampling edge remains at
-42 mV/ns. The back-end sub-ADCs latch on a held residue.
+the kick left at a sampling edge on its own row. Stage 1 adds 1.05 mV, because its sub-ADC samples the
+moving input at 42 mV/ns and 25 ps is allowed for the skew between the comparator clock and the sampling
+edge. The aperture bench gives up to 24 ps with the present comparator (ss_cold). The back-end sub-ADCs
+latch on a held residue.
 
 The mean at the taps includes the kick of each comparator into the bench's own 50 ohm source, which the
 offset bench also shows. It is kept as a systematic term.
@@ -180,8 +184,8 @@ OTAs the budget bench gives OTA offset sigmas of 2.19 and 1.68 mV and input capa
 at tt (size 2 and size 1), and betas of 0.131, 0.140 and 0.115 (run of the trial below, whose OTAs are
 the present ones). The converter's results table in the README holds the present budget figures.
 
-Comparator common-mode term (tried, not kept yet)
--------------------------------------------------
+Comparator common-mode term
+---------------------------
 
 With one tail for both pairs of kradc_cmp, a common-mode step D of the residue raises the input pair's
 overdrive by nearly D, while the threshold pair's stays. For square-law devices the flip point then moves
@@ -369,9 +373,169 @@ devices have less overlap, so the clock-low figure falls by a quarter and the de
 measurement on CK), which the clock generator's phases would drive in every bank. The clock bench was
 not run with this load.
 
-The split-tail comparator is not in the cells yet. It meets the budget at ss_cold only, leaves the
-decision at ss_cold 11 ps inside its 0.5 ns row, nearly doubles the sampling skew at tt, raises the
-offset sigma over the 6 mV design target, and adds 44% to the clock load of every comparator bank
-before the clock generator has been checked with it. Stage 1 would then be the worst stage at every
-corner (0.417 V at tt), set by three times its 10.1 mV sigma in the 24 draws and 52 mV of OTA offset over
-beta.
+This split-tail comparator was not kept. It met the budget at ss_cold only, left the decision at
+ss_cold 11 ps inside its 0.5 ns row, nearly doubled the sampling skew at tt, raised the offset sigma over
+the 6 mV design target, and added 44% to the clock load of every comparator bank. Stage 1 was then the
+worst stage at every corner (0.417 V at tt), set by three times its 10.1 mV sigma in the 24 draws and
+52 mV of OTA offset over beta. It is attempt 1 in the table below.
+
+Latch offset
+------------
+
+The comparator's offset does not come mostly from its input pairs. On the nominal deck of the section
+above, a 10 mV source in series with the gate of one device moves the flip point at the +250 mV
+threshold by the amounts below (split tail, 10 um x 0.84 um inputs and a 3 um x 0.3 um latch NMOS, tt).
+The threshold sigma of each device is the kit's, 3.9 mV um over the root of the gate area for an LV NMOS
+and 2.2 mV um for an LV PMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Flip move for 10 mV, size 1 and 0.5 (mV)
+     - Threshold sigma of one device, size 1 (mV)
+   * - Input device on the conducting side (XM1)
+     - 13.1, 13.3
+     - 1.35
+   * - Latch NMOS (XM5)
+     - 9.8, 9.2
+     - 4.11
+   * - Tail switch (XM0A)
+     - 4.3, 2.8
+     - 5.41
+   * - Latch PMOS (XM7)
+     - 2.9, 3.6
+     - 4.31
+   * - Precharge of DA (XM11)
+     - 0.1, 0.0
+     - 8.6
+
+At a 250 mV threshold each pair is nearly steered to one side, so the input pairs hand little gain to DA
+and DB before the latch NMOS pair starts to regenerate. Its mismatch then reaches the input almost one
+to one, whatever its length, and is the largest term. The tail switches of a split tail come next,
+because a current ratio between the two pairs moves the flip point by that ratio times the pairs'
+steered current over their slope. That term falls as the pairs' overdrive rises, which is why the split
+tail raised the size-1 sigma and not the size-0.5 one. A latch NMOS of 5.3 um x 0.3 um keeps the 1.6
+um2 of the former 4 um x 0.4 um pair and decides about 25 ps sooner at ss_cold.
+
+On the same deck at ss_cold, the decision of a size-1 comparator at 10 mV beyond its own flip point was
+0.491 ns with the shared tail, 0.503 ns with the 3 um x 0.3 um latch, 0.520 ns at 5.3 um x 0.3 um,
+0.531 ns at 6.5 um x 0.3 um and 0.545 ns at 4 um x 0.4 um (all split tails with 10 um x 0.84 um inputs).
+The aperture bench reads 8 to 11% less than this deck, so 0.53 ns is as slow as a variant can be.
+
+Attempts
+--------
+
+Each attempt changed kradc_cmp alone, for every bank. The figures are ``residue_budget_v`` with the
+worst stage in parentheses, from ``signoff sim signoff/kradc.toml budget --corner CORNER --out FOLDER -j
+1`` at tt and ff_cold, the worst corner. The shared tail is the cell before attempt 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change to kradc_cmp
+     - tt (V)
+     - ff_cold (V)
+     - Threshold error at tt, stage 1 and back end (mV)
+   * - none
+     - shared 8 um tail, 14 um x 0.6 um inputs, 4 um x 0.4 um latch NMOS
+     - 0.440 (1)
+     - 0.477 (1)
+     - 46.95, 47.03
+   * - 1
+     - two 6 um tails, 8.4 um x 1 um inputs
+     - 0.417 (1)
+     - 0.437
+     - 41.23, 29.55
+   * - 2
+     - two 4 um tails, 10 um x 0.84 um inputs, 3 um x 0.3 um latch NMOS
+     - 0.418 (1)
+     - 0.431 (1)
+     - 41.52, 35.59
+   * - 3
+     - as attempt 2 with a 5.3 um x 0.3 um latch NMOS
+     - 0.409 (1)
+     - 0.424 (1)
+     - 39.15, 31.97
+
+The comparator deck of the budget bench gives these terms for attempts 2 and 3 (mean at the taps, shift
+at +10 mV common mode and the larger sigma, in mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt, corner
+     - Size 1
+     - Size 0.5
+   * - 2, tt
+     - 3.42, 5.92, 9.85
+     - 3.77, 6.65, 7.73
+   * - 2, ff_cold
+     - 7.21, 6.65, 9.16
+     - 5.35, 6.85, 6.96
+   * - 3, tt
+     - 2.77, 5.71, 9.35
+     - 3.25, 6.48, 6.75
+   * - 3, ff_cold
+     - 6.27, 6.48, 9.01
+     - 4.62, 6.58, 6.21
+
+Attempt 2 failed because its small latch NMOS set the sigma. The back-end stages came to 0.379 and
+0.386 V at tt, but stage 1 rose with its 9.9 mV sigma. Attempt 3 restored the latch area, and every
+stage gained 6 to 15 mV. Stages 2 and 3 meet the range at both corners (0.364 and 0.372 V at tt, 0.366
+and 0.375 V at ff_cold). Stage 1 misses by 8.5 mV at tt and 24 mV at ff_cold, where its mean at the taps
+is 6.3 mV. Its OTA term (6.8 mV over a beta of 0.131 at tt, 6.6 mV over 0.120 at ff_cold) is 52 to 55
+mV of it.
+
+The cell of attempt 3 is kept. It lowers every stage's budget, and its two tails keep the 8 um of clock
+gate of the shared tail, so the clock load of one comparator stays at 18.0 fF at tt (100 MHz AC current
+into CK, clock high). Its decision on the nominal deck is 0.313 ns at tt against 0.299 ns.
+
+Present comparator
+------------------
+
+The rows that a comparator change must hold, for the shared tail (the converter's results table, kradc,
+Results) and for the kept cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Shared tail
+     - Kept cell
+     - Command
+   * - ``decision_ns`` at tt and ss_cold (ns)
+     - 0.260, 0.436
+     - 0.281, 0.460
+     - ``signoff sim signoff/kradc.toml aperture --corner CORNER --out FOLDER -j 1``
+   * - ``sample_skew_ps`` at tt and ss_cold (ps)
+     - 0.8, 8.6
+     - 12.1, 23.6
+     - the same
+   * - Static trip of the +50 mV comparator, tt and ss_cold (mV)
+     - 60.7, 58.4
+     - 54.1, 53.7
+     - the same
+   * - ``offset_sigma_mv`` at tt (mV)
+     - 6.06 over 40 draws
+     - 5.63 over 8 draws (-3.7 to 11.3 mV)
+     - ``signoff sim signoff/kradc.toml offset --corner tt --samples 8 --out FOLDER -j 1``
+   * - ``residue_budget_v`` at tt, ss_cold, ss_hot and ff_cold (V)
+     - 0.440, 0.428, 0.424, 0.477
+     - 0.410, 0.410, 0.405, 0.426
+     - ``signoff sim signoff/kradc.toml budget --corner CORNER --out FOLDER -j 1``
+   * - ``ladder_kickback_mv`` at tt (mV)
+     - 0.023
+     - 0.017
+     - ``signoff sim signoff/kradc.toml ladder --corner tt --out FOLDER -j 1``
+
+The later aperture delay moves the sampling skew up by 11 to 15 ps. The budget bench now allows 25 ps of
+it (1.05 mV at stage 1), so its stage-1 figures are 1.6 to 1.7 mV higher than those of attempt 3 above.
+
+Stage 1 is the worst stage at every corner and the only one over the range. To close it at tt it needs
+2.5 mV less threshold error, about 0.8 mV less comparator sigma, or a stage-1 beta of 0.163 in place of
+0.131. At ff_cold it needs 6.5 mV less threshold error, and its mean at the taps (6.3 mV) and its sigma
+(9.0 mV) are both larger there. A latch NMOS of more area lowers the sigma, at about 12 ps of decision at
+ss_cold on the nominal deck for each added 0.4 um2. Twice the present area would cut the latch term from
+about 4.5 to 3.2 mV of sigma and cost about 45 ps, more than the 40 ps left under the decision row.
