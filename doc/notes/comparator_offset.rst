@@ -12,6 +12,12 @@ Result: 6.06 mV sigma over 40 draws at tt (`signoff sim ... offset --corner tt -
 It comes from the comparator's kickback into the 50 ohm input source, which moves the trip point, partly
 offset by the kick into the reference source of the bench.
 
+The residue budget then gave each pair its own 4 um tail switch, 10 um x 0.84 um inputs and a 5.3 um x
+0.3 um latch NMOS (residue_budget.rst, "Present comparator"). Eight draws at tt give 5.63 mV sigma
+(``signoff sim signoff/kradc.toml offset --corner tt --samples 8``). The 40-draw figure of this cell is
+the CI run's. The bench now refuses a draw whose flip point lies outside its plus or minus 50 mV search
+or whose decision was left at mid-rail, and prints nan for it.
+
 The first offset run flipped at every input below -100 mV. Its reference nodes had no decoupling, so the
 tail kick pulled REFP down through the 1 kohm source. The bench now decouples them with cap_cmim as the
 ladder taps are.

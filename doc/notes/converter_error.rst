@@ -80,3 +80,60 @@ from stage 2. The stage-2 part is still the largest, although its gain is now wi
 budget asks, so stage 2's error is no longer a gain error alone. The flash misses and the stage-1 fit
 residue both grow with the output common modes, which sit 69 to 112 mV from VCM in this run, so the
 common-mode error of every stage is the next thing to remove.
+
+With the extracted core
+-----------------------
+
+Decoding the tt record of the clean-clone CI run of commit bca518d, with the extracted stage-1 core and
+the back-end CMFB capacitors joined on the early amplify phase (``python3 model/stages.py
+build/signoff/kradc/spec/adc/tt``), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - peak error, residual
+     - 2.50 LSB, 1.20 LSB rms
+   * - stage gains 1, 2, 3 (ideal 4)
+     - 3.729, 3.684, 3.561
+   * - stage-1 residue fit
+     - 14.9 mV rms, 6 of 89 conversions more than 25 mV off, the worst by 27.5 mV
+   * - flash decisions off the fitted stage-3 residue
+     - 73 conversions, the worst by 338 mV
+   * - calibration steps, quarter back-end LSBs (ideal 256)
+     - 204 from the codes, 183 to 194 from the fitted stages
+   * - residual parts: calibration, stage 1, stage 2, stage 3, flash, rounding
+     - 0.64, 0.40, 1.26, 0.33, 0.65, 0.23 LSB rms
+
+The stage-2 part is again the largest. Stage 2's gain in the converter is 3.68, against 3.75 in the backend
+bench at tt, which drives stage 2 at VCM. In the converter stage 2 takes stage 1's residue with its common
+mode about 47 mV above VCM, and the part of that offset that reaches stage 2's summing nodes while it
+amplifies takes drain-source voltage from its input pair. The stage-1 common mode is therefore the next
+thing to remove for the stage-2 part as well.
+
+Attempts on the converter rows
+------------------------------
+
+convert_typ, convert, residual_lsb and residual_mismatch_lsb are set by the sum of the stage errors, so
+each attempt below is the change that was made to the largest error part of its time, and each figure
+is the adc bench at tt in the clean-clone CI run of the commit named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Peak, residual at tt
+   * - 1
+     - CMFB loop closed in both phases (before it, 2.56 LSB and 1.22 LSB rms)
+     - 3.05 LSB, 1.13 LSB rms (scratch run of the same state)
+   * - 2
+     - Load replica enlarged and matched to the OTA finger width (the CI run recorded in e82114b)
+     - 1.93 LSB, 0.74 LSB rms, convert_typ met
+   * - 3
+     - Back-end 30 um pair with 1 um cascodes, stage 1 a 0.2 um pair (0f48803)
+     - 2.91 LSB, 0.74 LSB rms
+   * - 4
+     - Back-end CMFB capacitors joined on the early amplify phase, extracted stage-1 core (bca518d)
+     - 2.50 LSB, 1.20 LSB rms

@@ -99,3 +99,11 @@ ff_cold against 0.25 ns. Each gap buffer of the non-overlap core is now followed
 adds about 40 ps at ff_cold. The clock bench then gives gap12_ns 0.285 and gap21_ns 0.292 ns at ff_cold,
 and 0.691 and 0.710 ns at ss_cold, where each phase is 0.1 ns shorter than before (``signoff sim
 signoff/kradc.toml clkgen --corner CORNER``).
+
+Split-tail comparator
+---------------------
+
+With each comparator pair on its own tail switch (residue_budget.rst, "Present comparator"), the aperture
+bench gives a decision of 0.281 ns and a skew of +12.1 ps at tt, and 0.460 ns and +23.6 ps at ss_cold, where
+the static trip of the +50 mV comparator falls from 60.7 and 58.4 mV to 54.1 and 53.7 mV
+(``signoff sim signoff/kradc.toml aperture --corner CORNER``). The other corners are the CI run's.
