@@ -239,7 +239,7 @@ def ota_deck(header, netlist, draws):
                 f"Iacn_{name} inn_{name} 0 dc 0 ac 1",
                 f"XTP_{name} inp_{name} vcmi tpon tpoff vdd 0 kradc_sw size=0.5",
                 f"XTN_{name} inn_{name} vcmi tpon tpoff vdd 0 kradc_sw size=0.5",
-                f"X_{name} vdd 0 inp_{name} inn_{name} outp_{name} outn_{name} vcm p1 p2 vbn vbcn vbcp vbp "
+                f"X_{name} vdd 0 inp_{name} inn_{name} outp_{name} outn_{name} vcm p1 p2 p2 vbn vbcn vbcp vbp "
                 f"kradc_ota {params}",
                 f"Ecp_{name} hcp_{name} outp_{name} hold 0 -1",
                 f"Ecn_{name} hcn_{name} outn_{name} hold 0 -1",

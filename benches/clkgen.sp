@@ -42,7 +42,7 @@ XLAD vrefp vrefn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 kradc_ladd
 XBIAS vdd 0 ibias vbn vbcn vbcp vbp vcmi kradc_bias
 XS1 vdd 0 inp inn r1p r1n vcmi vcm vrefp vrefn t3 t5 t7 t9 t11 t13
 + calin calin calin calin calin calin calin calin calin calin calin calin calin calin
-+ a1q1 a1q2 a1q3 a1q4 a1q5 a1q6 a1qb1 a1qb2 a1qb3 a1qb4 a1qb5 a1qb6 p1 p1b p1e p1eb p2 p2b vbn vbcn vbcp vbp kradc_mdac1
++ a1q1 a1q2 a1q3 a1q4 a1q5 a1q6 a1qb1 a1qb2 a1qb3 a1qb4 a1qb5 a1qb6 p1 p1b p1e p1eb p2 p2b p2e vbn vbcn vbcp vbp kradc_mdac1
 XA1 vdd 0 inp inn t3 t5 t7 t9 t11 t13 ck1 a1q1 a1q2 a1q3 a1q4 a1q5 a1q6 a1qb1 a1qb2 a1qb3 a1qb4 a1qb5 a1qb6 kradc_subadc
 XS2 vdd 0 r1p r1n r2p r2n vcmi vcm vrefp vrefn
 + a2q1 a2q2 a2q3 a2q4 a2q5 a2q6 a2qb1 a2qb2 a2qb3 a2qb4 a2qb5 a2qb6 p2 p2b p2e p2eb p1 p1b p1e vbn vbcn vbcp vbp kradc_mdac cu=4.42u

@@ -43,7 +43,7 @@ XBIAS vdd 0 ibias vbn vbcn vbcp vbp vcmi kradc_bias
 XCLK vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb ck1 dclk kradc_clkgen
 
 * stage-1 OTA
-Xota vdda 0 sumn sump outp outn vcm p1 p2 vbn vbcn vbcp vbp kradc_ota size=2 cside=5.73u wpair=60u lpair=0.2u lcasn=0.5u
+Xota vdda 0 sumn sump outp outn vcm p1 p2 p2 vbn vbcn vbcp vbp kradc_ota size=2 cside=5.73u wpair=60u lpair=0.2u lcasn=0.5u
 
 * stage-1 capacitor arrays, four 60 fF unit caps a side
 * The array on sump samples vinp and flips onto outp, so outp - outn follows 4 (vinp - vinn).

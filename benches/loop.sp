@@ -134,7 +134,7 @@ XRn4 bn4 vcm s sb vdd vss kradc_sw size=0.25
 .ends
 
 * stage 1: 60 fF units, loaded by stage 2's caps and sub-ADC
-Xota1 vdd 0 sumn1 sump1 outp1 outn1 vcm sa aa vbn vbcn vbcp vbp kradc_ota size=2 cside=5.73u wpair=60u
+Xota1 vdd 0 sumn1 sump1 outp1 outn1 vcm sa aa aa vbn vbcn vbcp vbp kradc_ota size=2 cside=5.73u wpair=60u
 + lpair=0.2u lcasn=0.5u
 Vbrp1 resp1 outp1 dc 0 ac 0
 Vbrn1 resn1 outn1 dc 0 ac 0
@@ -145,7 +145,7 @@ Xnxt1 resp1 resn1 vcmi vcm sa sba aa aba vdd 0 nextcaps cu=4.42u
 XA2 vdd 0 resp1 resn1 t3 t5 t7 t9 t11 t13 cklo a2q1 a2q2 a2q3 a2q4 a2q5 a2q6 a2qb1 a2qb2 a2qb3 a2qb4 a2qb5 a2qb6 kradc_subadc size=0.5
 
 * stage 2: 30 fF units, loaded by stage 3's caps and sub-ADC
-Xota2 vdd 0 sumn2 sump2 outp2 outn2 vcm sb ab vbn vbcn vbcp vbp kradc_ota
+Xota2 vdd 0 sumn2 sump2 outp2 outn2 vcm sb ab ab vbn vbcn vbcp vbp kradc_ota
 Vbrp2 resp2 outp2 dc 0 ac 0
 Vbrn2 resn2 outn2 dc 0 ac 0
 Iinp2 0 resp2 dc 0 ac 0
@@ -155,7 +155,7 @@ Xnxt2 resp2 resn2 vcmi vcm sb sbb ab abb vdd 0 nextcaps cu=3.6u
 XA3 vdd 0 resp2 resn2 t3 t5 t7 t9 t11 t13 cklo a3q1 a3q2 a3q3 a3q4 a3q5 a3q6 a3qb1 a3qb2 a3qb3 a3qb4 a3qb5 a3qb6 kradc_subadc size=0.5
 
 * stage 3: 20 fF units, loaded by the flash
-Xota3 vdd 0 sumn3 sump3 outp3 outn3 vcm sa aa vbn vbcn vbcp vbp kradc_ota
+Xota3 vdd 0 sumn3 sump3 outp3 outn3 vcm sa aa aa vbn vbcn vbcp vbp kradc_ota
 Vbrp3 resp3 outp3 dc 0 ac 0
 Vbrn3 resn3 outn3 dc 0 ac 0
 Iinp3 0 resp3 dc 0 ac 0

@@ -112,7 +112,7 @@ XSZB3 szb3 notsplit vdd clocked lead={zeroback} leadedge={zerobackedge} trail={z
 
 XCORE vdd 0 inp inn gatep gaten sidep siden samp sampb outp outn vcmi vcm vrefp vrefn
 + sp12 sp12 sp3 spb12 spb12 spb3 sn sn sn snb snb snb 0 0 sz3 vdd vdd szb3
-+ p1 p1b p1e p1eb p2 p2b vbn vbcn vbcp vbp kradc_mdac1_core
++ p1 p1b p1e p1eb p2 p2b p2e vbn vbcn vbcp vbp kradc_mdac1_core
 
 * wires outside the core: residue lines 40 um to stage 2, and 40 um from each driver to the core's
 * port edge for the gates, sides and strobes, at the 0.2 fF/um of the residue estimate

@@ -11,7 +11,7 @@ XCLK VDD VSS CLK P1 P1B P1E P1EB P2 P2B P2E P2EB CK1 DCLK kradc_clkgen
 * stage 1 samples in p1, its comparators latch at CK1, just ahead of the fall of p1e
 XS1 VDD VSS INP INN R1P R1N VCMI VCM VREFP VREFN T3 T5 T7 T9 T11 T13
 + SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 CALEN F1 F2 F3 F4 F5 F6 FEN
-+ A1Q1 A1Q2 A1Q3 A1Q4 A1Q5 A1Q6 A1QB1 A1QB2 A1QB3 A1QB4 A1QB5 A1QB6 P1 P1B P1E P1EB P2 P2B VBN VBCN VBCP VBP kradc_mdac1
++ A1Q1 A1Q2 A1Q3 A1Q4 A1Q5 A1Q6 A1QB1 A1QB2 A1QB3 A1QB4 A1QB5 A1QB6 P1 P1B P1E P1EB P2 P2B P2E VBN VBCN VBCP VBP kradc_mdac1
 XA1 VDD VSS INP INN T3 T5 T7 T9 T11 T13 CK1 A1Q1 A1Q2 A1Q3 A1Q4 A1Q5 A1Q6 A1QB1 A1QB2 A1QB3 A1QB4 A1QB5 A1QB6 kradc_subadc
 
 * stage 2 samples the stage-1 residue in p2

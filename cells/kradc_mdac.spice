@@ -62,7 +62,7 @@ XDRV VDD VSS Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6 PA PAB
 * The CMFB's Cs leaves on the early amplify phase PAE, before the next stage's comparators latch
 * and pull charge off the outputs.
 XRS OUTP OUTN PS PSB VDD VSS kradc_sw size=0.25
-XOTA VDD VSS SUMN SUMP OUTP OUTN VCMO PS PAE VBN VBCN VBCP VBP kradc_ota
+XOTA VDD VSS SUMN SUMP OUTP OUTN VCMO PS PAE PAE VBN VBCN VBCP VBP kradc_ota
 
 * wire estimates: residue lines to the next stage and its comparators, 40 um each
 XWP OUTP VSS cparasitic c=8f

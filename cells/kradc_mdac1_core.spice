@@ -1,7 +1,7 @@
 * kradc stage-1 MDAC core
 .subckt kradc_mdac1_core VDD VSS INP INN GATEP GATEN SIDEP SIDEN SAMP SAMPB OUTP OUTN VCMI VCMO
 + VREFP VREFN SP1 SP2 SP3 SPB1 SPB2 SPB3 SN1 SN2 SN3 SNB1 SNB2 SNB3 SZ1 SZ2 SZ3 SZB1 SZB2 SZB3
-+ P1 P1B P1E P1EB P2 P2B VBN VBCN VBCP VBP
++ P1 P1B P1E P1EB P2 P2B P2E VBN VBCN VBCP VBP
 
 * sample the input, one bootstrapped device per unit cap
 XSP1 BP1 GATEP INP VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ under 100 ohm at ss_cold, 8 um fingers
@@ -72,6 +72,6 @@ XZ3 BP3 BN3 SZ3 SZB3 VDD VSS kradc_sw
 * amplifier, reset while the stage samples
 * Twice the back-end tail, with a 0.2 um pair for less gate capacitance on the summing nodes.
 XRS OUTP OUTN P1 P1B VDD VSS kradc_sw size=0.25
-XOTA VDD VSS SUMN SUMP OUTP OUTN VCMO P1 P2 VBN VBCN VBCP VBP kradc_ota size=2 cside=5.73u
+XOTA VDD VSS SUMN SUMP OUTP OUTN VCMO P1 P2 P2E VBN VBCN VBCP VBP kradc_ota size=2 cside=5.73u
 + wpair=60u lpair=0.2u lcasn=0.5u
 .ends

@@ -1,5 +1,5 @@
 * kradc stage OTA
-.subckt kradc_ota VDD VSS INP INN OUTP OUTN VCMO P1 P2 VBN VBCN VBCP VBP size=1 cside=5.13u
+.subckt kradc_ota VDD VSS INP INN OUTP OUTN VCMO P1 P2 P2E VBN VBCN VBCP VBP size=1 cside=5.13u
 + wpair=30u lpair=0.35u wcasn=60u lcasn=1u
 * size scales the tail, cascodes and loads at their density: 1 for the back end (200 uA), 2 for
 * stage 1 (400 uA). wpair, lpair, wcasn and lcasn set the input pair and the NMOS cascodes at size 1.
@@ -34,6 +34,11 @@ XM10 y2   cmfb VDD  VDD sg13_lv_pmos w={160u*size} l=0.4u ng={8*size} as={54.4p*
 XINV1 p1b P1 VDD VSS sg13g2_inv_1
 XINV2 p2b P2 VDD VSS sg13g2_inv_1
 
+* drive the CMFB-side Cs switches hard
+* Their PMOS devices pass about 0.75 V and open once p2eb passes about 0.35 V. An inv_1 on the
+* drawn wiring got there 88 ps after P2E, after the next stage's comparators had begun to kick.
+XINV3 p2eb P2E VDD VSS sg13g2_inv_4
+
 * switched-capacitor CMFB
 * Cc sits on the outputs in both phases and Cs joins it while the stage amplifies, so the loop
 * stays closed through the amplify phase. Cs is refreshed to VCMO - VBP while the stage samples.
@@ -57,12 +62,15 @@ XS4N sbn  P1  VBP  VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XS4P sbn  p1b VBP  VDD sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * put Cs beside Cc while the stage amplifies
+* The CMFB-side switches open on P2E, before the next stage's comparators latch and kick the
+* outputs, so Cs leaves with the charge it had while the residue settled. Both sit at the CMFB
+* node and inject only common mode. The output-side switches see the residue and stay on P2.
 XS5N sap  P2  OUTP VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS5P sap  p2b OUTP VDD sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS6N sbp  P2  cmfb VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS6P sbp  p2b cmfb VDD sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS6N sbp  P2E  cmfb VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS6P sbp  p2eb cmfb VDD sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS7N san  P2  OUTN VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS7P san  p2b OUTN VDD sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XS8N sbn  P2  cmfb VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS8P sbn  p2b cmfb VDD sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS8N sbn  P2E  cmfb VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS8P sbn  p2eb cmfb VDD sg13_lv_pmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends

@@ -53,16 +53,21 @@ OTA = [
 OTA_PAIR_SPLIT = 4
 CMFB = [dev for name, a, phase, b in (
     ("XS1", "sap", "1", "VCMO"), ("XS2", "sbp", "1", "VBP"), ("XS3", "san", "1", "VCMO"), ("XS4", "sbn", "1", "VBP"),
-    ("XS5", "sap", "2", "OUTP"), ("XS6", "sbp", "2", "cmfb"), ("XS7", "san", "2", "OUTN"), ("XS8", "sbn", "2", "cmfb"))
-    for dev in (("nmos", name + "N", a, "P" + phase, b, 1, 0.3, 1), ("pmos", name + "P", a, f"ota_p{phase}b", b, 2, 0.15, 1))]
-INVERTERS = [dev for phase in "12" for dev in (
-    ("nmos", f"XINV{phase}N", f"ota_p{phase}b", "P" + phase, "VSS", 0.74, 0.13, 1),
-    ("pmos", f"XINV{phase}P", f"ota_p{phase}b", "P" + phase, "VDD", 1.12, 0.13, 1))]
+    ("XS5", "sap", "2", "OUTP"), ("XS6", "sbp", "2E", "cmfb"), ("XS7", "san", "2", "OUTN"), ("XS8", "sbn", "2E", "cmfb"))
+    for dev in (("nmos", name + "N", a, "P" + phase, b, 1, 0.3, 1),
+                ("pmos", name + "P", a, f"ota_p{phase.lower()}b", b, 2, 0.15, 1))]
+# inv_1 for P1 and P2, inv_4 for P2E
+INVERTERS = [dev for number, phase, size in ((1, "1", 1), (2, "2", 1), (3, "2E", 4)) for dev in (
+    ("nmos", f"XINV{number}N", f"ota_p{phase.lower()}b", "P" + phase, "VSS", 0.74 * size, 0.13, size),
+    ("pmos", f"XINV{number}P", f"ota_p{phase.lower()}b", "P" + phase, "VDD", 1.12 * size, 0.13, size))]
 OTA_CAPS = [("XCCP", "OUTP", "cmfb"), ("XCCN", "OUTN", "cmfb"), ("XCSP", "sap", "sbp"), ("XCSN", "san", "sbn")]
 
 # keep these spines nearest the devices
 # Each output sits beside its own flip plate, and the VSS spine shields the two sides from each other.
-NEAR = ["OUTP", "BP4", "VSS", "BN4", "OUTN", "cmfb", "x2", "y2", "x1", "y1", "BP1", "BN1", "BP2", "BN2", "BP3", "BN3"]
+# The Cs plates follow, each CMFB-side plate beside its own output-side plate or the other side's
+# CMFB-side plate.
+NEAR = ["OUTP", "BP4", "VSS", "BN4", "OUTN", "cmfb", "x2", "y2", "x1", "y1", "BP1", "BN1", "BP2", "BN2", "BP3", "BN3",
+        "san", "sbn", "sbp", "sap"]
 
 # run the long analog spines on Metal5, farther from the Metal3 tracks that they cross
 HIGH = {"OUTP", "OUTN", "BP4", "BN4", "cmfb"}
@@ -74,8 +79,12 @@ UNDER = {"XM5": {"y1"}, "XM6": {"y2"}, "XM7": {"y1"}, "XM8": {"y2"}, "XM9": {"y1
 # order the tracks in a channel, the most negative nearest its own devices
 # The outputs' stubs then stay short beside the cascode sources, and the two sides of each OTA node
 # lie on neighbouring tracks, so that their stubs match.
-ENDS = {"SUMN": -9, "SUMP": -9, "OUTN": -6, "OUTP": -6, "VDD": -5, "VSS": -5, "x1": -3, "x2": -3,
-        "y1": -2, "y2": -2, "VCMI": 5}
+# Keep the OTA's clock complements, and the other side's output-side plate, off the tracks beside a
+# CMFB-side Cs plate. An edge that reaches such a plate while it floats changes the charge that Cs
+# brings back to the CMFB node, and the other side's output makes that charge follow the residue.
+ENDS = {"SUMN": -9, "SUMP": -9, "OUTN": -6, "OUTP": -6, "VDD": -5, "VSS": -5, "ota_p1b": -4, "ota_p2b": -4,
+        "ota_p2eb": -4, "x1": -3, "x2": -3, "y1": -2, "y2": -2, "cmfb": -1, "san": 1, "sbn": 2, "sbp": 3,
+        "sap": 4, "VCMI": 5}
 
 # hold the summing nodes against the input pair, so that only their two drops cross the gate tracks
 HUG = {"SUMP", "SUMN"}
@@ -92,7 +101,7 @@ DROPS = {"SUMP": 54.5, "SUMN": 69.1}
 
 PORTS = ("VDD VSS INP INN GATEP GATEN SIDEP SIDEN SAMP SAMPB OUTP OUTN VCMI VCMO VREFP VREFN "
          "SP1 SP2 SP3 SPB1 SPB2 SPB3 SN1 SN2 SN3 SNB1 SNB2 SNB3 SZ1 SZ2 SZ3 SZB1 SZB2 SZB3 "
-         "P1 P1B P1E P1EB P2 P2B VBN VBCN VBCP VBP").split()
+         "P1 P1B P1E P1EB P2 P2B P2E VBN VBCN VBCP VBP").split()
 
 PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [PDK, os.path.join(PDK, "pycell4klayout-api/source/python")]
@@ -377,7 +386,13 @@ def route(terminals, below, above):
     for net, x, y, way in terminals:
         target = (above if way > 0 else below)[net]
         rect("Metal2", x - STUB / 2, y, x + STUB / 2, target)
-        via(x, target, "Metal2", "Metal3")
+
+        # share the via of a stub of the same net that lands too close for a second one
+        close = [other for other in reach.get((net, target), []) if 0 < abs(other - x) < 0.4]
+        if close:
+            rect("Metal2", min(x, close[0]) - STUB / 2, target - 0.1, max(x, close[0]) + STUB / 2, target + 0.1)
+        else:
+            via(x, target, "Metal2", "Metal3")
         reach.setdefault((net, target), []).append(x)
         stubs.append((x, min(y, target), max(y, target), net))
 
@@ -407,8 +422,11 @@ def build(shifts):
     ota_n = ([OTA[0], *xtp] + interdigitate(OTA[1:3], OTA_PAIR_SPLIT)
              + [*xtn, OTA[3], xfn[0], xrs[0], xfp[0], OTA[4]])
     ota_p = [OTA[7], OTA[9], OTA[10], OTA[8], OTA[5], xfn[1], xrs[1], xfp[1], OTA[6]]
-    small_n = [d for d in INVERTERS + CMFB if d[0] == "nmos"]
-    small_p = [d for d in INVERTERS + CMFB if d[0] == "pmos"]
+
+    # put the P2E inverter after the CMFB switches, beside the two that it drives
+    small = INVERTERS[:4] + CMFB + INVERTERS[4:]
+    small_n = [d for d in small if d[0] == "nmos"]
+    small_p = [d for d in small if d[0] == "pmos"]
     bands = [(row_nets(devices, kind), partial(row, devices, kind, shift=shifts.get(index, 0.0)))
              for index, (devices, kind) in enumerate(((nmos_switches, "nmos"), (pmos_switches, "pmos")))]
     bands.append((array_nets(), array))

@@ -72,6 +72,12 @@ def flatten(circuits, name, nodes, values, prefix, found):
     return found
 
 
+def ota_net(pin):
+    """An OTA net under the layout table's name, its clock complements marked as the OTA's own."""
+    name = re.sub(r"^xota\.(xinv\d\.)?", "", pin)
+    return "ota_" + name if name in ("p1b", "p2b", "p2eb") else name
+
+
 def schematic_devices():
     """The core's schematic as a count of (kind, drain and source, gate, l, w, fingers)."""
     paths = [STDCELLS] + [ROOT / "cells" / f"{c}.spice" for c in ("kradc_sw", "kradc_ota", "kradc_mdac1_core")]
@@ -79,8 +85,7 @@ def schematic_devices():
     ports = [p.lower() for p in circuits["kradc_mdac1_core"]["ports"]]
     devices = collections.Counter()
     for model, pins, given in flatten(circuits, "kradc_mdac1_core", ports, {}, "", []):
-        name = [re.sub(r"^xota\.(xinv\d\.)?", "", pin).replace("p1b", "ota_p1b").replace("p2b", "ota_p2b")
-                if pin.startswith("xota.") else pin for pin in pins]
+        name = [ota_net(pin) if pin.startswith("xota.") else pin for pin in pins]
         if model == "cap_cmim":
             devices[("cap", name[0], name[1], round(given["w"] * 1e6, 3))] += 1
         else:
@@ -108,7 +113,7 @@ def test_table_matches_the_schematic():
     print("comparing the layout's device table with the flattened schematic")
     script = load_script()
     schematic, table = schematic_devices(), table_devices(script)
-    assert sum(schematic.values()) == 95
+    assert sum(schematic.values()) == 97
     assert schematic - table == collections.Counter()
     assert table - schematic == collections.Counter()
 
@@ -143,6 +148,39 @@ def test_sides_keep_apart_in_a_channel():
     # the summing nodes take the tracks nearest the input pair above
     nets = [net for net in script.arrange(set(), set(), {"SUMP", "SUMN", "VCMI", "P1", "VBN"}) if net]
     assert set(nets[-2:]) == {"SUMP", "SUMN"}
+
+
+def cs_plate_neighbours(script):
+    """The neighbours of each CMFB-side Cs plate in the two channels of the CMFB rows."""
+    channels = (({"OUTN", "OUTP", "VBP", "VCMO", "VSS", "cmfb", "san", "sap", "sbn", "sbp"},
+                 {"ota_p1b", "ota_p2b", "ota_p2eb"}, {"P1", "P2", "P2E"}),
+                ({"OUTN", "OUTP", "VBP", "VCMO", "VDD", "ota_p1b", "ota_p2b", "ota_p2eb", "san", "sap"},
+                 {"cmfb", "sbn", "sbp"}, set()))
+    found = {"sbp": set(), "sbn": set()}
+    for lower, both, upper in channels:
+        nets = [net for net in script.arrange(lower, both, upper) if net]
+        for index, net in enumerate(nets):
+            if net in found:
+                found[net] |= set(nets[max(index - 1, 0):index] + nets[index + 1:index + 2])
+    return found
+
+
+def test_cs_plates_keep_clear_of_clocks_and_the_other_output():
+    print("ordering the CMFB channels around the floating Cs plates")
+    script = load_script()
+    clocks = {"ota_p1b", "ota_p2b", "ota_p2eb", "P1", "P2", "P2E"}
+    found = cs_plate_neighbours(script)
+    assert not found["sbp"] & (clocks | {"san"})
+    assert not found["sbn"] & (clocks | {"sap"})
+
+
+def test_a_clock_beside_a_cs_plate_is_found():
+    print("the channel order without the Cs plate rule")
+    script = load_script()
+    for net in ("ota_p1b", "ota_p2b", "ota_p2eb", "cmfb", "san", "sbn", "sbp", "sap"):
+        del script.ENDS[net]
+    found = cs_plate_neighbours(script)
+    assert found["sbp"] & {"ota_p1b"}
 
 
 def test_every_port_is_labelled(tmp_path):

@@ -9,6 +9,34 @@ CMFB devices need, less VBP. Four fifths of each PMOS load sits on the CMFB node
 VBP replica reaches the output common mode 1.25 times. The fifth on VBP brings the outputs into range from
 any start.
 
+Cs must leave before the next stage's comparators latch and pull charge off the outputs, so its switches
+take three phases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of kradc_ota
+     - Switches
+     - Stage 1
+     - Stages 2 and 3
+   * - P1
+     - XS1 to XS4, refresh of both plates
+     - P1
+     - PS, the sampling phase
+   * - P2
+     - XS5 and XS7, output side
+     - P2
+     - PAE, the early amplify phase
+   * - P2E
+     - XS6 and XS8, CMFB side
+     - P2E
+     - PAE
+
+Each phase has its own local complement in the OTA. Both CMFB-side switches sit at the CMFB node, so their
+charge injection is common mode only, and once they are open the far plate of Cs floats, so a later kick
+on the outputs leaves the charge that Cs carries back unchanged. In stage 1 the output-side switches stay
+on P2, because they see the residue (see "Stage-1 Cs split between P2E and P2").
+
 .. list-table::
    :header-rows: 1
 
@@ -215,8 +243,8 @@ Common-mode offset from the next stage's comparators
   stage 2's top-plate switch. On the extracted core the common mode at the sampling instant was 22 mV
   below VCM, against 5.5 mV with Cs on P2 (settle bench, tt, extracted), and the held residue drifted by
   0.2 mV in 10 ns. The drawn CMFB node couples 4.3 fF to OUTN, less to OUTP, and 37 fF to VDD, which the
-  schematic lacks, but that difference was not traced further. Stage 1 keeps Cs on P2 until a switch
-  timing that opens Cs after stage 2 samples and before its comparators latch is drawn. The back-end
+  schematic lacks. The cause was later found in the drawn wiring of Cs's plates (see "Stage-1 Cs split
+  between P2E and P2"), where stage 1 now opens only the CMFB side of Cs on P2E. The back-end
   stages may see the same early kick on their next stage's sample. Their fitted gains in the backend
   bench moved by under 0.2%.
 
@@ -225,3 +253,122 @@ Common-mode offset from the next stage's comparators
   voltage that the loads need reaches the outputs 9 to 27 times larger, the inverse of the CMFB node's
   division. Stage 3's tail current changes by 8 uA between the phases, and the tail raised to 0.16 V still
   leaves 2.2 mV of gate change in stage 3 and 1.4 mV in stage 2, so that scheme is not used.
+
+Stage-1 Cs split between P2E and P2
+  Stage 1 opens only the CMFB-side switches of Cs (XS6 and XS8) on P2E, and keeps the output-side
+  switches (XS5 and XS7) on P2. kradc_mdac1_core and kradc_mdac1 take P2E from the clock generator.
+  Three faults had to be cleared before it worked on the drawn core.
+
+  The first was the speed of the local complement. The PMOS of a CMFB-side switch passes the CMFB node
+  at about 0.75 V and opens once its gate passes about 0.35 V, and the NMOS beside it is nearly off
+  there. From an inv_1 on 31 fF of drawn wiring, p2eb reached 0.35 V 88 ps after P2E crossed mid-supply,
+  while stage 2's comparators had moved the output common mode by 5 mV after 46 ps (72 ps before the
+  split, because P2E now falls 24 ps later under its extra load). XINV3 is therefore an inv_4, placed
+  after the CMFB switches in its row. On its own that moved the extracted common mode only from 25.4 to
+  21.6 mV below VCM, and the step was no longer refused.
+
+  The back-end stages drive both ports with PAE, so their CMFB-side switches now run on the inv_4 too. The
+  backend bench at tt then gives 4.49 mV in stage 2 and 13.88 mV in stage 3 (2.14 and 15.63 mV before),
+  with backend_error_mv at 0.517 (0.516 before) and stage gains of 3.7495 and 3.7729
+  (``signoff sim signoff/kradc.toml backend --corner tt``).
+
+  The second was the wiring of the floating plates. The drawn OTA ran its local P1 complement on the track
+  next to sbp across the CMFB band (3.4 fF). XS2's PMOS opens when p1b passes about 0.35 V, and the rest
+  of p1b's rise puts about 2.9 fC on the floating plate, which Cs then hands to the CMFB node in every
+  amplify phase. The extracted core's common mode sat 21 to 25 mV below VCM with the split, against 5 to
+  6 mV below on the schematic. With Cs on P2 the kick that Cs kept (about 40 mV upward on the schematic)
+  had hidden it. The track order now keeps the clock complements away from sbp and sbn (0.16 fF each),
+  and the spines and tracks put each CMFB-side plate beside its own output-side plate, because sap beside
+  sbn (6.5 fF, against 0.9 fF for san beside sbp) made the returned charge follow the residue. The rule is
+  in the layout note (Stage-1 MDAC core layout, Floorplan).
+
+  The third was a Via2 pair 65 nm apart where a stub from below and one from above of the same net met the
+  same track. The router now lets the second stub share the first one's via.
+
+  The attempts, all at tt. "Steady" is the common mode at the last stage-2 sampling instant before the
+  first held phase (885 ns), and cm1_error_mv also takes the conversions after the held phases.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Cells
+       - Core
+       - cm1_error_mv
+       - Steady
+       - settle_ns
+     * - Cs on P2
+       - schematic
+       - 49.62
+       - +34.6 mV
+       - 10.409
+     * - Cs on P2
+       - extracted
+       - 5.41
+       - +2.8 mV
+       - 12.023
+     * - CMFB side on P2E, inv_1
+       - schematic
+       - 11.28
+       - -6.1 mV
+       - 10.581
+     * - CMFB side on P2E, inv_1
+       - extracted
+       - refused
+       - -25.4 mV
+       - refused
+     * - CMFB side on P2E, inv_4
+       - schematic
+       - 11.03
+       - -5.0 mV
+       - 10.580
+     * - CMFB side on P2E, inv_4
+       - extracted
+       - 30.16
+       - -21.6 mV
+       - 12.013
+     * - CMFB side on P2E, inv_4
+       - extracted, alone
+       - 29.33
+       - -21.3 mV
+       - 17.720
+     * - CMFB side on P2E, inv_4, plate tracks reordered
+       - extracted
+       - 13.40
+       - +1.1 mV
+       - 12.355
+     * - CMFB side on P2E, inv_4, plate tracks reordered
+       - extracted, alone
+       - 12.98
+       - +1.8 mV
+       - 12.024
+
+  The schematic and extracted rows are ``signoff sim signoff/kradc.toml settle --corner tt`` with and
+  without ``--schematic``, and the rows of the core alone are ``signoff sim signoff/kradc_mdac1_core.toml
+  settle --corner tt``. The run with the inv_1 was refused because the step's residue still moved by 0.204
+  mV in the last 10 ns of its window (against 0.1 mV). The common mode 21 to 25 mV low is the likely cause
+  of that creep and of the 17.7 ns of the core alone. With the plates rewired the held residue is flat to
+  0.01 mV over the last 20 ns of the step's window. The core's own configuration
+  (``signoff run -j 2 signoff/kradc_mdac1_core.toml``) passes DRC, LVS (97 devices and 45 ports) and its
+  layout fault, and the core alone settles in 12.02, 13.30, 14.37 and 10.32 ns at tt, ss_cold, ss_hot and
+  ff_cold, against 11.91, 12.85, 14.40 and 9.96 ns with Cs on P2 (README, Results).
+
+  The settle bench's worst conversion is now the one after a held phase. At the end of the 65 ns amplify
+  phase of the overdrive case the common mode stands 19 mV above VCM (18 mV on the schematic), and the next
+  two conversions leave it at 12.1 and 10.3 mV. A held phase never occurs at 40 MS/s. The settling time grew
+  from 12.02 to 12.36 ns in the extracted step case. Before, a slow upward tail of the residue (0.16 mV over
+  the settled value at 20 ns) crossed the 0.1% band early, and it is gone with the common mode near VCM. At
+  ss_cold the extracted settle bench gives cm1_error_mv 13.42, against 25.4 before (README, Results), with
+  4.6 mV at the steady instants, and settle_ns 13.30 against 13.26 (``signoff sim signoff/kradc.toml
+  settle --corner ss_cold``).
+
+  In the whole converter with the extracted core (``signoff sim signoff/kradc.toml adc
+  --corner tt --samples 0``) the peak error fell from 2.50 to 1.65 LSB, the residual from 1.20 to 0.857 LSB
+  rms, and the gain rose from 0.831 to 0.840 (README, Results, on cells that differ from these only by this
+  change). cm_error_mv stayed at 47.9 mV, from stage 1, with 19.7 and 21.1 mV in stages 2 and 3. While the
+  converter calibrates, with residues of 0.175 V, the stage-1 common mode at stage 2's sampling instants
+  lies 0.1 to 6.4 mV from VCM. Once the sine is converted it swings from 23 mV below to 48 mV above VCM with
+  the input, largest at codes 2 and 3. In those amplify phases the common mode starts about 90 mV high and
+  is still falling at the sampling instant (31 mV at 2335 ns and 48 mV at 2360 ns), and it already differs
+  by 20 mV between the two sampling phases before them (28 and 47 mV below VCM). That error follows the
+  settling of the stage-1 common-mode loop with a moving input, not from the comparators' kick, and it is
+  open.

@@ -47,6 +47,9 @@ Ports
    * - P1, P1B, P1E, P1EB, P2, P2B
      - input
      - phases
+   * - P2E
+     - input
+     - early amplify phase, which opens the CMFB-side Cs switches of the OTA
    * - VBN, VBCN, VBCP, VBP
      - input
      - OTA bias
@@ -109,7 +112,7 @@ kradc_sw sizes fails the test until the table follows. The bands are, from the b
      - loads XM7 XM9 XM10 XM8, then the output cluster (XM5, flip PMOS of OUTN, reset PMOS, flip PMOS of
        OUTP, XM6)
    * - CMFB rows
-     - the two clock inverters and the CMFB switches
+     - the three clock inverters and the CMFB switches
    * - CMFB capacitors
      - Cc and Cs of both sides
 
@@ -144,6 +147,12 @@ The wiring follows these rules, each set in a table at the top of the script:
        drops between two array columns right above the pair.
      - The summing-node tracks are about 36 um long, against about 80 um when they dropped beyond the
        array's ends.
+   * - The CMFB-side Cs plates (sbp, sbn) have their tracks and spines beside their own output-side
+       plates, each other or DC nets, never beside the OTA's clock complements or the other side's
+       output-side plate.
+     - A plate floats between its refresh and amplify switches, so any edge coupled onto it changes
+       the charge that Cs brings to the CMFB node (Common-mode feedback, "Stage-1 Cs split between P2E
+       and P2").
 
 The top-plate switches are drawn upside down beside the input pair, so the summing nodes stay in the one
 channel between the array and the pair and need no spine.
@@ -152,9 +161,9 @@ Checks
 ------
 
 ``signoff run signoff/kradc_mdac1_core.toml --only lock,drc,lvs,pex,lef,faults -j 1`` gives zero DRC
-errors, a unique LVS match (95 devices, 44 ports), and catches the fault below. The extracted netlist
-holds 268 MOS (one for each finger), 34 cap_cmim (22 of them shorted dummies) and 688 wiring capacitors
-(1423 fF in all), against 83 MOS and 12 capacitors in the schematic. The layout is 238 x 300 um.
+errors, a unique LVS match (97 devices, 45 ports), and catches the fault below. The extracted netlist
+holds 276 MOS (one for each finger), 34 cap_cmim (22 of them shorted dummies) and 721 wiring capacitors
+(1469 fF in all), against 85 MOS and 12 capacitors in the schematic. The layout is 241 x 306 um.
 
 The wiring per net is the sum of the extracted capacitors on it. x and y are the NMOS and PMOS cascode
 sources of the same side.
@@ -168,7 +177,7 @@ sources of the same side.
      - Largest parts now
    * - OUTP, OUTN
      - 170, 168
-     - 83, 83
+     - 85, 84
      - 19 and 16 to x, 14 to y, 13 to VSS, 11 between them, 10 and 9 to the flip plate
    * - SUMP, SUMN
      - 46, 41
@@ -180,7 +189,7 @@ sources of the same side.
      - 15 to VSS, 10 and 9 to the output
    * - OTA CMFB node
      - 101
-     - 84
+     - 83
      - 37 to VDD
 
 The aim of 40 fF on each output and 20 fF on each summing node is not reached. The cascodes are drawn

@@ -20,7 +20,7 @@ Bench
 
    * - Core ports
      - Driven by
-   * - P1, P1B, P1E, P1EB, P2, P2B (and P2E, P2EB for the stage-2 load)
+   * - P1, P1B, P1E, P1EB, P2, P2B, P2E (and P2EB for the stage-2 load)
      - Ideal ramps with the delays and 10-90% edges that kradc_clkgen gives in the schematic settle
        bench at tt
    * - GATEP, GATEN
