@@ -170,11 +170,12 @@ XPAIRN 0 loadtp 0 0 sg13_lv_nmos w=30u l=0.35u ng=10 as=10.2p ad=10.2p ps=66.8u 
 
 * stage 2 sub-ADC inputs: the six size-0.5 comparators in parallel (m=6), tails clocked by p2eb
 * and drains at their precharge level, with the threshold devices on the mean tap
-XCMPP vdd outp cmptail 0 sg13_lv_nmos w=7u l=0.6u ng=1 m=6 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XCMPN vdd outn cmptail 0 sg13_lv_nmos w=7u l=0.6u ng=1 m=6 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XCMPRP vdd vcm cmptail 0 sg13_lv_nmos w=7u l=0.6u ng=1 m=6 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XCMPRN vdd vcm cmptail 0 sg13_lv_nmos w=7u l=0.6u ng=1 m=6 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XCMPTAIL cmptail p2eb 0 0 sg13_lv_nmos w=8u l=0.13u ng=1 m=6 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCMPP vdd outp cmptaila 0 sg13_lv_nmos w=5u l=0.84u ng=1 m=6 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XCMPN vdd outn cmptaila 0 sg13_lv_nmos w=5u l=0.84u ng=1 m=6 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XCMPRP vdd vcm cmptailb 0 sg13_lv_nmos w=5u l=0.84u ng=1 m=6 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XCMPRN vdd vcm cmptailb 0 sg13_lv_nmos w=5u l=0.84u ng=1 m=6 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XCMPTAILA cmptaila p2eb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCMPTAILB cmptailb p2eb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * start at the whole-converter tolerance and tighten it from the step's sampling phase
 * The 1 Tohm shunt on every node keeps the first matrix ordering sparse from a dead supply at -40 C.

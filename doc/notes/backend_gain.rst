@@ -261,3 +261,180 @@ back-end pair's density (bias_replica.rst), which gives the back-end tail its dr
 that state the backend bench at tt gives gains of 3.743 and 3.778, a stage-2 settling loss of 2.5% and
 0.511 mV rms at the input, against the 0.38 mV of the ``backend_error_mv`` row (``signoff sim
 signoff/kradc.toml backend --corner tt``).
+
+Short pair and long cascode (tried, not kept)
+---------------------------------------------
+
+A back-end OTA with its 30 um input pair at 0.2 um in place of 0.35 um, NMOS cascodes of 2 um in place
+of 1 um and the four VCMI replica devices of kradc_bias at 0.25 um (Bias replicas) meets the
+``backend_error_mv`` row at tt, with 0.337 mV rms at the input and a stage-2 gain of 3.839. At ss_hot
+the same OTA gave 0.491 mV with the replica at 0.2 um, so the row stays unmet there. The cells are not
+changed, for the reasons at the end of this section.
+
+At the back end's 100 uA a side, the 0.2 um pair has 46 fF of gate capacitance against 74 fF for the
+0.35 um one, and 9% more gm (DC and 100 MHz AC scratch deck of one pair, tt). Beta rises from about
+0.14 to 0.16 in stage 2 and from 0.11 to 0.14 in stage 3, and stage 2's loop crossover rises from
+54 to 67 MHz. The short pair has less output resistance, so the OTA gain fell by 1.5 dB. The 2 um
+cascode gives most of it back, and its source follows the output less, which cuts the feedback
+through the pair's gate-drain overlap. Its larger gate capacitance on the cascode source takes 7 to
+8 degrees of differential margin in stages 2 and 3 and lowers stage 2's crossover to 62 MHz.
+
+Each change below adds to the one before it, and each was run on a copy of this tree that held its
+cells. The backend figures are from ``signoff sim signoff/kradc.toml backend --corner CORNER -j 1
+--out build/work/back/RUN``, and the loop figures from ``signoff sim signoff/kradc.toml loop --corner
+tt -j 1 --out build/work/back/RUN`` (stage 2's crossover and margin, and the least differential
+margin of the three stages). The ss_hot row of the cells before is from the converter's results table
+(kradc, Results). Changes 1 to 3 have the replica at 0.2 um. No change moves the converter's supply
+current, except the size-1.5 OTA, which adds 100 uA to each back-end tail (about 0.24 mW at 1.2 V,
+estimated from the tails).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change, run
+     - Corner
+     - ``backend_error_mv``
+     - ``gain2``, ``gain3``
+     - ``cm2_error_mv``, ``cm3_error_mv``
+     - ``settle_loss2_pct``
+     - Stage-2 crossover, margin, least margin
+   * - cells before, base_backend_tt, base_loop_tt
+     - tt
+     - 0.516
+     - 3.749, 3.773
+     - 2.14, 15.63
+     - 2.52
+     - 54.0 MHz, 88.8 deg, 88.8 deg
+   * - cells before
+     - ss_hot
+     - 0.746
+     - 3.63
+     -
+     -
+     -
+   * - 1: 0.2 um pair, a1_backend_tt, a1_loop_tt
+     - tt
+     - 0.391
+     - 3.809, 3.793
+     - 2.54, 16.85
+     - 0.96
+     - 66.5 MHz, 88.3 deg, 88.0 deg
+   * - 1, a1_backend_ss_hot
+     - ss_hot
+     - 0.526
+     - 3.737, 3.751
+     - 5.67, 16.53
+     - 2.04
+     -
+   * - 2: change 1 with 2 um NMOS cascodes, a2_backend_tt, a2_loop_tt
+     - tt
+     - 0.348
+     - 3.835, 3.822
+     - 2.99, 16.65
+     - 0.84
+     - 61.7 MHz, 81.0 deg, 79.6 deg
+   * - 2, a2_backend_ss_hot
+     - ss_hot
+     - 0.491
+     - 3.760, 3.779
+     - 6.54, 16.35
+     - 2.01
+     -
+   * - 2, a2_backend_ss_cold
+     - ss_cold
+     - 0.300
+     - 3.845, 3.844
+     - 5.34, 3.33
+     - 0.77
+     -
+   * - 3: change 2 with the back-end OTAs at size 1.5 (300 uA), a3_backend_tt, a3_loop_tt
+     - tt
+     - 0.364
+     - 3.823, 3.772
+     - 4.40, 15.26
+     - 0.21
+     - 72.1 MHz, 79.9 deg, 79.6 deg
+   * - 3, a3_backend_ss_hot
+     - ss_hot
+     - 0.481
+     - 3.772, 3.734
+     - 7.35, 14.33
+     - 0.82
+     -
+   * - change 2 with the replica at 0.35 um, a2r_backend_tt
+     - tt
+     - 0.337
+     - 3.838, 3.834
+     - 11.89, 30.31
+     - 1.05
+     -
+   * - the same, a2r_backend_ss_hot
+     - ss_hot
+     - 0.531
+     - 3.747, 3.795
+     - 17.25, 30.93
+     - 2.70
+     -
+   * - change 2 with the replica at 0.25 um, a2h_backend_tt
+     - tt
+     - 0.337
+     - 3.839, 3.829
+     - 7.22, 23.34
+     - 0.91
+     -
+
+Change 2 with the replica at 0.25 um is the best of the three. It is the only one that meets the row
+at tt, and it costs no current. Change 3 settles in a quarter of the time, but the wider pair lowers
+beta and brings back half the overlap feedback, so the held gain falls by as much as settling gains
+(``gain2_held`` 3.831 against 3.867 at tt, 3.803 against 3.837 at ss_hot). It gains 0.010 mV at
+ss_hot and loses 0.016 mV at tt for 0.24 mW.
+
+Its cells cost common mode and offset. The back-end tail sits 19 mV lower than before at tt, and
+the backend bench's common modes rise from 2.14 and 15.63 mV to 7.22 and 23.34 mV at tt, so stage 3
+moves further from the 10 mV of ``cm_error_mv``. The short pair has 57% of the gate area, and the
+back-end OTA's offset sigma rises from 1.68 to 2.70 mV in the budget bench's 48 draws at tt (replica
+at 0.2 um), more than the area alone would give. Beta rises too, but less, so ``residue_budget_v`` at
+tt goes from 0.440 to 0.452 V, set by stage 3 (0.4401, 0.4420 and 0.4517 V in stages 1 to 3,
+``signoff sim signoff/kradc.toml budget --corner tt -j 1 --out build/work/back/a2_budget_tt``). The
+stage-1 OTA's least gain at ss_hot falls from 41.1 to 40.63 dB over +-0.382 V (``signoff sim
+signoff/kradc.toml gain --corner ss_hot -j 1 --out build/work/back/a2h_gain_ss_hot``), because the
+higher VCMI lifts stage 1's tail by 13 mV.
+
+At ss_hot the stage-2 gain of change 2 is 3.760 and its DAC gain 3.752, against the 3.79 to 3.80 that
+the row needs. The static loss is 4.1% (``gain2_held`` 3.837) and settling takes 2.0%. The held OTA
+gain is 46.2 dB at ss_hot against 50.3 dB at tt, so finite gain alone takes about 3% there. More
+output resistance on the PMOS side, where the loads and cascodes share VBP and VBCP with stage 1, is
+the next step.
+
+Design failures
+---------------
+
+Stage-1 OTA gain at ss_hot with the replica at 0.2 um
+  With the VCMI replica drawn as the new back-end pair, the gain bench at ss_hot printed no figure. The
+  stage-1 residue reached -0.3801 and +0.3799 V against the +-0.38 V that the bench requires, and the
+  least segment gain was 39.95 dB at +-0.333 V (``signoff sim signoff/kradc.toml gain --corner ss_hot
+  -j 1 --out build/work/back/a2_gain_ss_hot``). VCMI rose by 35 mV, stage 1's tail by 29 mV, and its
+  pair lost that much drain-source voltage under a cascode whose bias did not move. The replica at
+  0.25 um gives 40.63 dB.
+
+Starved back-end tail with the replica at 0.35 um
+  With the replica left at 0.35 um, the 0.2 um back-end pair puts its tail 33 mV lower (79 mV at tt,
+  67 mV at ss_cold), out of saturation. The backend bench gave 0.337 mV at tt, but the common modes
+  rose to 11.89 and 30.31 mV, and at ss_hot the slower settling gave 0.531 mV (a2r runs above). The
+  replica at 0.25 um cuts the tail's loss from 33 to 19 mV at tt.
+
+Stage-3 common mode
+  No change brings stage 3 under 10 mV. In the tt record of change 2, stage 2's summing nodes sit
+  within 3 mV of VCMI (543 mV) while it amplifies, and stage 3's sit 17 to 25 mV below it. Stage 3's
+  summing nodes fall by 28 mV as P1E opens its top-plate switches, and by a further 50 mV when stage
+  3's sub-ADC latches and pulls the stage-2 lines down by about 150 mV in common mode, which happens
+  while P1 is still falling and stage 3's input switches are not yet open. Stage 2's input comes from
+  the bench's quiet 50 ohm source. The kick on the input switches is the likely cause, and it is not
+  traced further here.
+
+The change is not kept. It meets the row at tt only, it moves stage 3 further from the common-mode row
+and the residue budget further from 0.4 V, and its replica is shared with stage 1, whose OTA gain at
+ss_hot it brings within 0.63 dB of the 40 dB row. Its cells were not run at ss_hot, ss_cold or ff_cold
+in the backend bench with the 0.25 um replica, nor in the loop bench, the budget bench or a converter
+run. After these three attempts the row stays open with the present cells (0.516 mV at tt and 0.746 mV
+at ss_hot). More output resistance on the PMOS side at ss_hot, and stage 3's common mode, come first.

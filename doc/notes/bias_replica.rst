@@ -29,3 +29,38 @@ tail lost that much of its drain voltage. The four devices gated from VCMI (XMRC
 are now copies of the back-end pair, 3 um fingers at 10 uA each. VCMI rises by 44 to 57 mV, every other
 bias voltage stays within 1 mV, and the block starts in 140 to 223 ns from a 50 ns ramp at the four
 corners (bias-alone scratch deck through the bench mirror).
+
+A back-end pair at 0.2 um was tried (Back-end stage gains, section Short pair and long cascode) and not
+kept. At 3 um and 10 uA a finger the 0.2 um device needs 32 to 39 mV more gate voltage than the 0.35 um
+one, because its threshold is higher, while stage 1's 6 um, 0.2 um fingers at 20 uA need 12 to 13 mV less
+than the back end's. One VCMI cannot then suit both tails, and the trial drew the four devices gated from
+VCMI at 0.25 um, between the two. In a DC scratch deck of the bias block and single pair fingers, the tails sit
+as follows (VBN and VBCN move by less than 4 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica length
+     - VCMI, tt (mV)
+     - Back-end tail, tt, ss_cold, ss_hot (mV)
+     - Stage-1 tail, tt, ss_cold, ss_hot (mV)
+   * - 0.35 um, back-end pair at 0.35 um
+     - 506
+     - 112, 106, 113
+     - 91, 80, 94
+   * - 0.35 um
+     - 506
+     - 79, 67, 81
+     - 91, 80, 94
+   * - 0.25 um
+     - 523
+     - 93, 85, 94
+     - 105, 98, 107
+   * - 0.2 um
+     - 543
+     - 109, 102, 109
+     - 121, 116, 123
+
+At 0.2 um stage 1's pair lost 29 mV of drain-source voltage at ss_hot under a cascode whose bias did
+not move, and its gain fell under 40 dB. At 0.35 um the back-end tail left saturation and the back-end
+common modes doubled. Both are described in Back-end stage gains.

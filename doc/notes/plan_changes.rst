@@ -49,3 +49,15 @@ The blocks follow the plan's table, with these changes.
        OTA joins its CMFB's Cs to the outputs on that phase.
      - Cs must leave the outputs before the next stage's comparators latch and pull charge off them
        (cmfb.rst, "Common-mode offset from the next stage's comparators").
+   * - kradc_ota, kradc_mdac1_core, kradc_mdac1
+     - Port ``P2E`` added to kradc_ota after ``P2``: the phase of the CMFB-side switches of Cs, with a
+       local inv_4 for its complement. Stage 1 passes its early amplify phase, and kradc_mdac1_core and
+       kradc_mdac1 take ``P2E`` from the clock generator. The back end passes ``PAE`` to both ports.
+     - Opening only the CMFB-side switches before stage 2's comparators latch leaves Cs's far plate
+       floating, so their kick no longer lands across Cs, while the output-side switches, which see the
+       signal, still open on P2 after stage 2 has sampled (cmfb.rst).
+   * - kradc_cmp
+     - Each pair (input and threshold) has its own 4 um tail switch, with 10 um x 0.84 um inputs and a
+       5.3 um x 0.3 um latch NMOS.
+     - The split tail cuts the common-mode term of the threshold error, at the same clock load
+       (residue_budget.rst, "Present comparator").
