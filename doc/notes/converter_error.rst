@@ -137,3 +137,13 @@ is the adc bench at tt in the clean-clone CI run of the commit named.
    * - 4
      - Back-end CMFB capacitors joined on the early amplify phase, extracted stage-1 core (bca518d)
      - 2.50 LSB, 1.20 LSB rms
+   * - 5
+     - Stage 1's CMFB-side Cs switches on P2E, and each comparator pair on its own tail switch (adc
+       bench at tt on commit 7b6f63c, ``signoff sim signoff/kradc.toml adc --corner tt --samples 0``)
+     - 1.72 LSB, 0.69 LSB rms, convert_typ met
+
+Decoding that run with model/stages.py gives stage gains of 3.720, 3.789 and 3.747 (3.729, 3.684 and 3.561
+before), an overall gain of 0.872, and residual parts of 0.51, 0.47, 0.85, 0.22, 0.44 and 0.30 LSB rms
+(calibration, stage 1, stage 2, stage 3, flash, rounding). The back-end gains rose with the split-tail
+comparators, whose kick on the residue lines is smaller. The stage-1 common mode is still 50 mV from VCM
+at stage 2's sampling instant, and the stage-2 part is still the largest.

@@ -49,3 +49,39 @@ The 48-clock run of the whole macro did not finish within a 45-minute limit at t
 (``signoff sim signoff/kradc.toml startup --corner tt``, beside five other simulations on eight cores),
 before the whole-converter decks took the node shunt and the usual truncation tolerance (run_time.rst).
 The bench's limit is now 90 minutes, and the time each corner takes in CI is in the CI log.
+
+Start-up with the stage-1 Cs split
+----------------------------------
+
+With stage 1's CMFB-side Cs switches on P2E and the split-tail comparators, the stage-1 common mode comes
+within its band, and the bench reads a start-up at every corner. Each figure is from ``signoff sim
+signoff/kradc.toml startup --corner CORNER`` on commit 7b6f63c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage 1, 2, 3 common modes (clocks)
+     - Bias (clocks)
+     - startup_clocks
+   * - tt
+     - 23, 27, 27
+     - 8
+     - 27
+   * - ss_cold
+     - 29, 33, 32
+     - 17
+     - 33
+   * - ss_hot
+     - 26, 29, 37
+     - 13
+     - 37
+   * - ff_cold
+     - 25, 26, 25
+     - 7
+     - 26
+
+The slow corners miss the 32-clock row, and the back-end common modes come last there. The adc bench
+still holds reset for 28 clocks, so at ss_cold and ss_hot the calibration starts while stages 2 and 3 are
+still settling. The rule of a reset hold of the worst start-up plus 4 clocks cannot be met within 32
+clocks until the back-end common modes settle sooner.

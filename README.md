@@ -88,7 +88,10 @@ back-end bench's four runs came last.
 
 After reset release the macro calibrates in 56 clocks. Hold RST_N low for at least 28 clocks after the
 supply is in range. That was the worst start-up of the first cut (24 clocks at ss_cold and ss_hot) plus
-4, and the start-up of the present cells is not yet measured to the 5 mV band.
+4. The present cells start in 27 clocks at tt and 26 at ff_cold, but in 33 at ss_cold and 37 at ss_hot,
+where the back-end common modes come last (doc/notes/startup_bench.rst). Those two miss the 32-clock row,
+so a hold of the worst start-up plus 4 clocks is not yet possible, and at the slow corners the
+calibration starts while stages 2 and 3 still settle.
 
 The project's own rows (switch resistance, clock gaps, comparator decision time, calibration settling,
 ladder kickback, sampling skew, the code streams and the zero-input code of the correction) are listed
