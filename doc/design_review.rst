@@ -148,8 +148,8 @@ stage code and residue. Each fault below was seen in those files or runs.
      - CI took 85 minutes, and failed after 114 minutes beside two other simulations.
      - serious
      - The first matrix ordering at ss_cold is kept sparse by a 1 Tohm node shunt, the whole-converter
-       decks keep ngspice's usual truncation-error tolerance and solve with KLU, and the benches run
-       longest first (doc/notes/run_time.rst).
+       decks keep ngspice's usual truncation-error tolerance, and the adc and startup benches solve with
+       KLU (doc/notes/run_time.rst).
      - CI log, CI time in the README.
    * - F8
      - Non-finite codes, a mid-rail bit, bit lists of unequal length and a power window outside the data

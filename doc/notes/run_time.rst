@@ -183,7 +183,15 @@ The gain bench had a 20 ps step limit over its whole 940 ns, set by its print st
 limit it printed 45.648 dB at tt against 45.647 dB before, in 45356 points against 78508
 (``signoff sim signoff/kradc.toml gain --corner tt``).
 
-signoff starts the runs of a configuration in the order of its benches, so the backend bench's four
-runs, listed last, started about 88 minutes into the CI run of commit bca518d and ended it. The
-benches are now listed longest first (adc, aperture, startup, backend, settle, loop, gain, clkgen,
-budget, then the short ones), so that the short runs fill the cores at the end.
+The backend bench's four runs started about 88 minutes into the CI run of commit bca518d and ended it.
+The benches were then listed longest first in signoff/kradc.toml, but the CI run of commit d9ff1fa
+started them in the same order as before: adc and settle first, then offset, gain, loop, startup and
+the project's own benches, with backend last. signoff starts the runs in the order of the rows that use
+them (the locked rows first, then the project's rows), not in the order of the benches, so the list of
+benches does not set it.
+
+The clean-clone run of commit d9ff1fa, with KLU in the adc and startup benches and the gain bench's
+0.1 ns step limit, took 81 minutes in all (4879 s), with 80 minutes in the sign-off of signoff/kradc.toml.
+Its seven adc runs took 2152 to 2251 s of analysis each, against 2513 to 2641 s in the run of bca518d.
+The drawn core's configuration ended after about 11 minutes, and the backend bench's runs were again
+the last. CI is now under the 90-minute bound, and the 30-minute aim is still unmet.

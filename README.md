@@ -34,7 +34,7 @@ match, and every converter run simulates its extracted netlist with the other bl
 that are not met yet, and parts not built yet, are listed in `signoff/pending`, each with its figure and
 reason.
 
-Every figure below is from the clean-clone `.ci/run` of commit bca518d (`signoff run signoff/kradc.toml`
+Every figure below is from the clean-clone `.ci/run` of commit d9ff1fa (`signoff run signoff/kradc.toml`
 and `signoff run signoff/kradc_mdac1_core.toml`). The adc, startup, settle, aperture and clkgen benches
 simulate the extracted stage-1 core with every other block's schematic, the last row simulates the core
 alone, and the other benches are on the schematic. You
@@ -42,49 +42,48 @@ repeat one with `signoff sim signoff/kradc.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| convert_typ, convert: peak error of the 32-sample sine | 2 LSB | 2.50 (unmet) | 4.39 (unmet) | 2.0016 (unmet) | 3.15 (unmet) | adc |
-| residual_lsb: sine-fit residual | 0.5 LSB rms | 1.20 (unmet) | 1.85 (unmet) | 0.94 (unmet) | 1.33 (unmet) | adc |
-| residual_mismatch_lsb: three mismatch draws at tt | 0.5 LSB rms | 1.08, 1.09, 1.06 (unmet) | | | | adc, `--samples 3` |
-| gain: fitted amplitude over the 114 LSB due | 0.85 to 1.05 | 0.831 (unmet) | 0.817 (unmet) | 0.825 (unmet) | 0.830 (unmet) | adc |
-| cm_error_mv: output common mode from VCM at the next stage's sampling | 10 mV | 47 (unmet) | 47 (unmet) | 46 (unmet) | 75 (unmet) | adc |
-| cm_error_mismatch_mv: the same in the three draws | 10 mV | 45, 39, 47 (unmet) | | | | adc, `--samples 3` |
+| convert_typ, convert: peak error of the 32-sample sine | 2 LSB | 1.72 | 1.65 | 1.80 | 1.63 | adc |
+| residual_lsb: sine-fit residual | 0.5 LSB rms | 0.69 (unmet) | 0.84 (unmet) | 0.77 (unmet) | 0.65 (unmet) | adc |
+| residual_mismatch_lsb: three mismatch draws at tt | 0.5 LSB rms | 0.62, 0.88, 0.81 (unmet) | | | | adc, `--samples 3` |
+| gain: fitted amplitude over the 114 LSB due | 0.85 to 1.05 | 0.872 | 0.849 (unmet) | 0.857 | 0.877 | adc |
+| cm_error_mv: output common mode from VCM at the next stage's sampling | 10 mV | 49.9 (unmet) | 53.7 (unmet) | 48.5 (unmet) | 75.8 (unmet) | adc |
+| cm_error_mismatch_mv: the same in the three draws | 10 mV | 45.0, 47.3, 42.0 (unmet) | | | | adc, `--samples 3` |
 | cal_clocks: reset release to CAL_DONE | 64 clocks | 56 | 56 | 56 | 56 | adc |
 | power_mw: VDD power while converting | 4 mW | 1.50 | | | | adc |
-| settle_ns: stage-1 residue to 0.1% of the settled value | 11 ns | 12.02 (unmet) | 13.26 (unmet) | 14.42 (unmet) | 10.06 | settle |
-| settle_cm_mv: stage-1 common mode where stage 2 samples | 10 mV | 5.4 | 25.4 (unmet) | 12.2 (unmet) | 10.5 (unmet) | settle |
-| offset_sigma_mv: stage-1 comparator, 40 draws | 12 mV | 6.06 | | | | offset, `--samples 40` |
+| settle_ns: stage-1 residue to 0.1% of the settled value | 11 ns | 12.27 (unmet) | 13.21 (unmet) | 14.46 (unmet) | 10.32 | settle |
+| settle_cm_mv: stage-1 common mode where stage 2 samples | 10 mV | 14.1 (unmet) | 12.7 (unmet) | 16.3 (unmet) | 10.6 (unmet) | settle |
+| offset_sigma_mv: stage-1 comparator, 40 draws | 12 mV | 7.52 | | | | offset, `--samples 40` |
 | ota_gain_db: least gain over +-0.4 V | 40 dB | 45.6 | 47.8 | 41.1 | 49.1 | gain |
-| dm_phase_margin_deg | 60 deg | 88.8 | 89.2 | 89.8 | 88.3 | loop |
-| cm_phase_margin_deg | 45 deg | 93.0 | 79.7 | 90.4 | 94.5 | loop |
-| startup_clocks: common modes within 5 mV of VCM, bootstrap caps and bias current within 1% | 32 clocks | no settle (unmet) | no settle (unmet) | no settle (unmet) | no settle (unmet) | startup |
-| residue_budget_v: worst inner residue at 3 sigma | 0.4 V | 0.440 (unmet) | 0.428 (unmet) | 0.424 (unmet) | 0.477 (unmet) | budget |
-| backend_error_mv: stage-2 and stage-3 gain error at the input | 0.38 mV | 0.516 (unmet) | 0.460 (unmet) | 0.746 (unmet) | 0.340 | backend |
-| sample_skew_ps: stage-1 comparators' sampling instant after the fall of P1E | +-50 ps | 0.8 | 8.6 | 8.7 | 5.4 | aperture |
-| decision_ns: comparator decision at 10 mV overdrive | 0.5 ns | 0.260 | 0.436 | 0.427 | 0.171 | aperture |
-| ladder_kickback_mv: tap disturbance left at the next sampling edge | 0.1 mV | 0.023 | 0.024 | 0.035 | 0.016 | ladder |
-| gap12_ns, gap21_ns: non-overlap gaps with the macro's phase loads | 0.25 ns | 0.429, 0.440 | 0.684, 0.704 | 0.681, 0.697 | 0.283, 0.290 | clkgen |
-| settle_ns of kradc_mdac1_core, extracted core alone | 11 ns | 11.91 (unmet) | 12.85 (unmet) | 14.40 (unmet) | 9.96 | settle, signoff/kradc_mdac1_core.toml |
+| dm_phase_margin_deg | 60 deg | 88.7 | 89.0 | 89.8 | 88.2 | loop |
+| cm_phase_margin_deg | 45 deg | 92.7 | 79.4 | 90.1 | 94.2 | loop |
+| startup_clocks: common modes within 5 mV of VCM, bootstrap caps and bias current within 1% | 32 clocks | 27 | 33 (unmet) | 37 (unmet) | 26 | startup |
+| residue_budget_v: worst inner residue at 3 sigma | 0.4 V | 0.405 (unmet) | 0.405 (unmet) | 0.3996 | 0.421 (unmet) | budget |
+| backend_error_mv: stage-2 and stage-3 gain error at the input | 0.38 mV | 0.465 (unmet) | 0.426 (unmet) | 0.723 (unmet) | 0.347 | backend |
+| sample_skew_ps: stage-1 comparators' sampling instant after the fall of P1E | +-50 ps | 11.5 | 19.9 | 7.6 | 17.2 | aperture |
+| decision_ns: comparator decision at 10 mV overdrive | 0.5 ns | 0.280 | 0.461 | 0.450 | 0.186 | aperture |
+| ladder_kickback_mv: tap disturbance left at the next sampling edge | 0.1 mV | 0.017 | 0.018 | 0.026 | 0.012 | ladder |
+| gap12_ns, gap21_ns: non-overlap gaps with the macro's phase loads | 0.25 ns | 0.427, 0.440 | 0.681, 0.705 | 0.678, 0.697 | 0.281, 0.290 | clkgen |
+| settle_ns of kradc_mdac1_core, extracted core alone | 11 ns | 11.87 (unmet) | 13.20 (unmet) | 14.23 (unmet) | 10.16 | settle, signoff/kradc_mdac1_core.toml |
 
-"no settle" means that the stage-1 common mode was still more than 5 mV from VCM at the end of the
-48-clock start-up run (25.5 mV at tt, 30.9 mV at ss_cold, 26.0 mV at ss_hot, 23.9 mV at ff_cold). Every
-converter run now goes through the supply ramp and, at ff_cold, past reset release without a refused
-step (doc/notes/run_time.rst). The stage decoder splits the error by stage (doc/notes/converter_error.rst).
+That run ended SIGNOFF OPEN for kradc_mdac1_core and SIGNOFF FAIL for kradc, and `.ci/run` exited 1. The
+spec rows failed only on the pending list of that commit, which had been written from a single adc run
+at tt: it listed convert, which the run met at every corner, and left out the gain row, which missed at
+ss_cold by 0.0013. The list was corrected after the run, and the corrected list has not been through a
+clean-clone run. Every other failed row was on the list.
 
-The previous clean-clone run (commit f95d746, schematic core) gave 2.91 LSB peak and 0.74 LSB rms at tt.
-Each drawn output carries 83 fF of wiring, and the settling time at tt rose from 10.43 to 12.02 ns. An adc
-run at tt with the extracted core, before the back-end CMFB change, gave 3.02 LSB peak, 1.31 LSB rms and
-back-end common modes of 66 and 78 mV (`signoff sim signoff/kradc.toml adc --corner tt` on the cells of
-commit 9b4a04a). Once the back-end CMFB capacitor leaves before the next stage's comparators latch, those
-fell to 19 and 26 mV (doc/notes/cmfb.rst). Stage 1's common mode, 47 mV from VCM at stage 2's sampling
-instant, is now the largest.
+Stage 1's CMFB now opens its Cs switches on the CMFB side on P2E, before stage 2's comparators latch
+(doc/notes/cmfb.rst), and each comparator pair has its own tail switch (doc/notes/residue_budget.rst).
+With both, the peak error met 2 LSB at every corner for the first time and the back-end gains in the
+converter rose to 3.79 and 3.75 at tt (doc/notes/converter_error.rst). Stage 1's common mode, about
+50 mV from VCM at stage 2's sampling instant while the sine is converted, is still the largest error.
 
 The gain row holds the gain error that the calibration leaves. Its bound keeps the -1 dBFS sine above
 45 dB of SNDR in the plan's error budget at 0.85, and keeps the sine's peaks inside the code range with
 5% to spare at 1.05.
 
-The clean-clone CI run took 102 minutes on this machine, over the 90-minute bound and the 30-minute aim
-(doc/notes/run_time.rst). Its seven adc runs took 42 to 44 minutes of analysis each, side by side, and the
-back-end bench's four runs came last.
+The clean-clone CI run of d9ff1fa took 81 minutes on this machine, under the 90-minute bound but well
+over the 30-minute aim (doc/notes/run_time.rst). Its seven adc runs took 36 to 38 minutes of analysis
+each, side by side, and the back-end bench's four runs came last.
 
 After reset release the macro calibrates in 56 clocks. Hold RST_N low for at least 28 clocks after the
 supply is in range. That was the worst start-up of the first cut (24 clocks at ss_cold and ss_hot) plus
