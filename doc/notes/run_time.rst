@@ -188,7 +188,7 @@ The benches were then listed longest first in signoff/kradc.toml, but the CI run
 started them in the same order as before: adc and settle first, then offset, gain, loop, startup and
 the project's own benches, with backend last. signoff starts the runs in the order of the rows that use
 them (the locked rows first, then the project's rows), not in the order of the benches, so the list of
-benches does not set it.
+benches does not set it, and it is back in its former order.
 
 The clean-clone run of commit d9ff1fa, with KLU in the adc and startup benches and the gain bench's
 0.1 ns step limit, took 81 minutes in all (4879 s), with 80 minutes in the sign-off of signoff/kradc.toml.
