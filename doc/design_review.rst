@@ -229,3 +229,9 @@ Review of the changes
      - Every device with a terminal on a plate or summing node goes inside kradc_mdac1_core.
      - settle_ns on the extracted core (signoff/kradc_mdac1_core.toml), with DRC and LVS of the drawn
        core. Every converter run of signoff/kradc.toml simulates the extracted core.
+   * - D1
+     - The README named no reference voltages, input common mode or input source, on which the stage-1
+       decisions depend.
+     - minor
+     - The README gives the levels and input source that the converter benches use.
+     - adc, startup, settle, aperture and clkgen benches.

@@ -122,6 +122,18 @@ decoded stage by stage with model/stages.py, doc/notes/stage_decoder.rst), `make
 `make layout-png` (the drawn core and its picture, doc/notes/mdac1_layout.rst) and `make crossed` (the
 block benches at the crossed corners, about five core-hours, doc/notes/crossed_corners.rst).
 
+## Reference and signal inputs
+
+Drive VREFP at 0.8 V, VREFN at 0.4 V and VCM at 0.6 V at every supply, each through 10 ohm, and centre INP
+and INN on 0.6 V. The 0.4 V between VREFP and VREFN sets the 0.8 Vpp differential full scale and drives
+about 1 mA through the ladder. The stage-1 comparators weigh the input against ladder taps centred on
+0.6 V, so their trip points move when the input common mode moves away from it.
+
+Every figure in this file from a bench that drives INP and INN (adc, startup, settle, the core's settle
+bench, aperture and clkgen) was run with each input driven through 50 ohm with 0.5 pF to ground at the
+pin. That capacitance takes up the kick of the stage-1 comparators into the source at each decision, so
+the driver must keep it at the pin. No other source impedance has been run.
+
 ## Bias input
 
 IBIAS takes 20 uA from a current source on VDD. Running, the pin sits at 0.31 V at tt and 0.38 V at
