@@ -195,3 +195,8 @@ The clean-clone run of commit d9ff1fa, with KLU in the adc and startup benches a
 Its seven adc runs took 2152 to 2251 s of analysis each, against 2513 to 2641 s in the run of bca518d.
 The drawn core's configuration ended after about 11 minutes, and the backend bench's runs were again
 the last. CI is now under the 90-minute bound, and the 30-minute aim is still unmet.
+
+The clean-clone run of commit 2398a47, on the same cells and benches with no other simulation on the
+machine, took 62 minutes in all (3747 s), with 3708 s in the spec check of signoff/kradc.toml. Its seven
+adc runs took 1643 to 1708 s of analysis each, and every figure of the README's results table was the
+same as in the run of d9ff1fa.
