@@ -84,8 +84,7 @@ The gain row holds the gain error that the calibration leaves. Its bound keeps t
 
 The clean-clone CI run of 2398a47 took 62 minutes (3747 s) on this machine, with no other simulation
 beside it, under the 90-minute bound but well over the 30-minute aim (doc/notes/run_time.rst). Its seven
-adc runs took 27 to 28.5 minutes of analysis each, side by side. The run of d9ff1fa took 81 minutes, with
-36 to 38 minutes for each adc run.
+adc runs took 27 to 28.5 minutes of analysis each, side by side.
 
 After reset release the macro calibrates in 56 clocks. Hold RST_N low for at least 28 clocks after the
 supply is in range. That was the worst start-up of the first cut (24 clocks at ss_cold and ss_hot) plus
