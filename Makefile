@@ -37,9 +37,9 @@ stages: cosim
 	$(SIGNOFF) sim $(CONFIG) adc --corner $(CORNER) --samples 0 --out build/stages/$(CORNER)
 	$(PYTHON) model/stages.py build/stages/$(CORNER)/spec/adc/$(CORNER)
 
-# the block benches at the crossed corners, about three hours on two cores and not run by CI
+# the block benches at the crossed corners, about two hours on two cores and not run by CI
 .PHONY: crossed
-crossed:
+crossed: layout
 	$(PYTHON) benches/crossed.py
 
 # the stage-1 MDAC core, drawn with the kit's PCells

@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "work" / "crossed"
 CONFIG = WORK / "crossed.toml"
+CORE_CONFIG = WORK / "crossed_core.toml"
 
 # process, supply, temperature and passive corner of each crossing
 CORNERS = {
@@ -35,21 +36,33 @@ BENCHES = {
     "loop": [],
     "aperture": [],
     "bias": [],
+    "backend": [],
+    "core": [],
 }
+
+# the drawn stage-1 core runs its own configuration's settle bench, on the extracted layout
+CONFIG_BENCH = {"core": (CORE_CONFIG, "settle")}
 
 ROW = re.compile(r"^row (\S+), (.+?): (.*)$")
 
 
-def write_config():
-    lines = ['include = "signoff/kradc.toml"', 'name = "kradc_crossed"', ""]
+def corner_lines():
+    lines = []
     for name, (process, vdd, temp, passive) in CORNERS.items():
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
                   f"temp = {temp}", f'res = "{passive}"', f'cap = "{passive}"', f'hbt = "{passive}"', ""]
+    return lines
+
+
+def write_config():
+    lines = ['include = "signoff/kradc.toml"', 'name = "kradc_crossed"', ""] + corner_lines()
 
     # the bias block alone has no bench in the project's configuration
     lines += ["[[bench]]", 'name = "bias"', 'deck = "benches/bias.sp"', ""]
     WORK.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text("\n".join(lines))
+    core = ['include = "signoff/kradc_mdac1_core.toml"', 'name = "kradc_mdac1_core_crossed"', ""]
+    CORE_CONFIG.write_text("\n".join(core + corner_lines()))
 
 
 def cell_state():
@@ -71,7 +84,8 @@ def bias_started(figures):
 
 def run(bench, corner):
     out = WORK / bench / corner
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner, "-j", "1",
+    config, name = CONFIG_BENCH.get(bench, (CONFIG, bench))
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), name, "--corner", corner, "-j", "1",
                "--out", str(out.relative_to(ROOT))] + BENCHES[bench]
     state = cell_state()
     print(f"start {bench} at {corner}", flush=True)
@@ -84,7 +98,7 @@ def run(bench, corner):
     text = result.stdout + result.stderr
     (out.parent / f"{corner}.log").write_text(" ".join(command) + "\n\n" + state + "\n\n" + text)
     rows = [ROW.match(line).groups() for line in text.splitlines() if ROW.match(line)]
-    figures = next((line for line in text.splitlines() if line.startswith(f"{bench} {corner}")), "")
+    figures = next((line for line in text.splitlines() if line.startswith(f"{name} {corner}")), "")
     unmet = [row for row in rows if not row[1].startswith("met")]
     ok = result.returncode == 0 and figures != "" and not unmet
 
@@ -101,7 +115,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", default=",".join(BENCHES))
     parser.add_argument("--corner", default=",".join(CORNERS))
-    parser.add_argument("-j", type=int, default=2, help="simulations at a time, at most 2")
+    parser.add_argument("-j", type=int, default=2, help="simulations at a time, at most 6")
     args = parser.parse_args()
     benches = args.bench.split(",")
     corners = args.corner.split(",")
@@ -112,8 +126,9 @@ def main():
     # write the configuration and run every pair
     write_config()
     jobs = [(bench, corner) for bench in benches for corner in corners]
-    print(f"running {len(jobs)} benches, {min(args.j, 2)} at a time", flush=True)
-    with ThreadPoolExecutor(max_workers=min(args.j, 2)) as pool:
+    workers = max(1, min(args.j, 6))
+    print(f"running {len(jobs)} benches, {workers} at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         fresh = list(pool.map(lambda job: run(*job), jobs))
 
     # merge with earlier runs of other pairs and summarise

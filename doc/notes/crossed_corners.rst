@@ -43,21 +43,25 @@ Running the crossings
 ---------------------
 
 ``make crossed`` runs every bench below at every crossing, two simulations at a time. It calls
-benches/crossed.py, which writes build/work/crossed/crossed.toml and then runs, for each bench and corner::
+benches/crossed.py, which writes build/work/crossed/crossed.toml and crossed_core.toml and then runs, for
+each bench and corner::
 
    signoff sim build/work/crossed/crossed.toml BENCH --corner CORNER -j 1 --out build/work/crossed/BENCH/CORNER
 
-The configuration includes signoff/kradc.toml and adds the four corners and the bias bench, so the
-project's decks, cells and rows are used exactly as CI uses them, and every row is judged at the new
-corner. The locked limits and the project's configuration are not touched. You can run a subset with
-``python3 benches/crossed.py --bench gain,loop --corner ff_hot_low``. Each run leaves a log beside its
-folder (build/work/crossed/BENCH/CORNER.log) with the command, the state of cells/ when it started and
-everything that signoff printed, and build/work/crossed/summary.md collects the latest run of each pair.
-The script exits non-zero when any run misses a row or prints no figure.
+The first configuration includes signoff/kradc.toml and adds the four corners and the bias bench. The
+second includes signoff/kradc_mdac1_core.toml with the same corners, so the drawn core's settle bench runs
+on the netlist extracted from build/gds/kradc_mdac1_core.gds (``make crossed`` draws it first). The project's
+decks, cells and rows are used exactly as CI uses them, and every row is judged at the new corner. The
+locked limits and the project's configurations are not touched. You can run a subset, or more at a time
+(at most six), with ``python3 benches/crossed.py --bench gain,loop --corner ff_hot_low -j 4``. Each run
+leaves a log beside its folder (build/work/crossed/BENCH/CORNER.log) with the command, the state of cells/
+when it started and everything that signoff printed, and build/work/crossed/summary.md collects the
+latest run of each pair. The script exits non-zero when any run misses a row or prints no figure.
 
-The whole set takes about four core-hours, two hours on two cores, most of it in the gain, loop, clkgen
-and aperture benches (6 to 20 minutes each at a crossing on this machine). The converter benches
-(adc, startup and settle, 20 to 60 minutes each) are not part of the set.
+The whole set takes about 4.2 core-hours, 43 minutes at six simulations at a time on this machine. The
+aperture bench is the longest (14 to 26 minutes at a crossing), then gain, loop and the back-end bench
+(8 to 13 minutes). The converter benches (adc, startup and settle, 20 to 60 minutes each) are not part of
+the set.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +93,12 @@ and aperture benches (6 to 20 minutes each at a crossing on this machine). The c
    * - kradc_bias
      - bias (benches/bias.sp)
      -
+   * - kradc_mdac (stages 2 and 3)
+     - backend
+     -
+   * - kradc_mdac1_core, extracted
+     - core (the settle bench of kradc_mdac1_core)
+     -
 
 Bias start-up bench
 -------------------
@@ -110,11 +120,10 @@ mirror supply dropped by 10% at 1.1 us (1.5% drift).
 Results
 -------
 
-Every figure is from the schematic. The switch, calmux and offset figures and ladder at ss_cold_high come
-from runs in earlier states of the cells (see "Cell state" below), but the cells that those benches place
-are the same at commit 68436d7. Every other figure is from a run on the cells of commit 68436d7,
-with no change in cells/ (sha1 of ``cells/*.spice`` add9ac232584), made with ``python3 benches/crossed.py
---bench BENCH --corner CORNER``. Its log is build/work/crossed/BENCH/CORNER.log.
+Every figure below is from one call of ``python3 benches/crossed.py -j 6`` with the benches listed
+longest first, which ran all 44 pairs on the cells of commit b0a29c0 with no change in cells/ (sha1 of
+``cells/*.spice`` 37c49288d59d, the same in every log). The core's figures are from the layout of the
+same commit, extracted, and all others from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -169,166 +178,123 @@ with no change in cells/ (sha1 of ``cells/*.spice`` add9ac232584), made with ``p
      - 0.0001
    * - ladder_kickback_mv
      - 0.1 mV
-     - 0.0194
-     - 0.0254
-     - 0.0257
-     - 0.0208
+     - 0.0142
+     - 0.0192
+     - 0.0190
+     - 0.0155
    * - gap12_ns, gap21_ns
      - 0.25 ns
-     - 0.353, 0.364
-     - 0.366, 0.374
-     - 0.372, 0.382
-     - 0.369, 0.379
+     - 0.408, 0.422
+     - 0.422, 0.434
+     - 0.429, 0.441
+     - 0.426, 0.439
    * - offset_sigma_mv, 5 draws
      - 12 mV
-     - 6.08
-     - 8.03
-     - 6.81
-     - 6.78
+     - 4.72
+     - 6.50
+     - 5.40
+     - 5.38
    * - ota_gain_db
      - 40 dB
-     - 49.1
+     - 49.0
      - no figure (unmet)
-     - 45.3
+     - 45.2
      - 45.5
    * - dm_phase_margin_deg, cm_phase_margin_deg
      - 60 deg, 45 deg
-     - 88.2, 85.0
-     - 89.9, 101.2
-     - 88.6, 88.9
-     - 89.1, 98.2
+     - 88.1, 84.7
+     - 89.8, 100.8
+     - 88.5, 88.5
+     - 89.0, 98.0
    * - sample_skew_ps, decision_ns
      - +-50 ps, 0.5 ns
-     - 29.8, 0.258
-     - 8.5, 0.270
-     - 17.3, 0.260
-     - 5.8 (after the bench fix below), 0.260
+     - 28.1, 0.281
+     - 4.7, 0.287
+     - 13.5, 0.280
+     - 11.2, 0.280
    * - bias_start_clocks (bias_ua)
      - 32 clocks (the script's)
      - 2.6 (20.5 uA)
      - 1.0 (20.2 uA)
      - 2.1 (20.3 uA)
      - 1.9 (20.3 uA)
+   * - backend_error_mv
+     - 0.38 mV
+     - 0.299
+     - 0.721 (unmet)
+     - 0.438 (unmet)
+     - 0.511 (unmet)
+   * - settle_ns of the extracted core
+     - 11 ns
+     - 9.81
+     - 14.02 (unmet)
+     - 11.37 (unmet)
+     - 12.39 (unmet)
 
-The bias bench was also run at two sign-off corners in state D for comparison: 3.2 clocks (19.1 uA) at
-ss_cold and 1.7 clocks (20.3 uA) at tt (``signoff sim build/work/crossed/crossed.toml bias --corner
-ss_cold -j 1 --out build/work/crossed/bias_locked/ss_cold``). With the replicas of commit 68436d7 the
-block starts within 3 clocks at every crossing, and VCMI settles at 0.420 V (ff_hot_low) to 0.601 V
-(ss_cold_high).
-
-The two switch rows with the least margin are boot_stress_v at ss_cold_high (1.411 V against
+Every block gives its figures at every crossing but the OTA at ff_hot_low, and every row but three is
+met. The two switch rows with the least margin are boot_stress_v at ss_cold_high (1.411 V against
 1.42 V, because the boosted gate follows the 1.32 V supply) and vrefp_r_ohm at ss_cold_high (946 ohm
-against 1000 ohm). The offset sigma from five draws is itself uncertain by about a third, so it only shows
-that no crossing breaks the comparator. The five draws use the same seeds at every crossing, and their mean
-is 8.8, 10.5, 11.4 and 8.6 mV (in the order of the table), about three standard errors above zero. So the
-comparator at the +250 mV threshold may carry a systematic offset, which no row holds and which the
-40-draw run at tt can confirm.
+against 1000 ohm). The bias block starts within 3 clocks at every crossing, with VCMI at 0.420 V
+(ff_hot_low) to 0.601 V (ss_cold_high), and the loop bench's held common modes lie within 6 mV of VCM
+in all three stages.
 
-The sampling skew stays within 30 ps at every crossing that gives a figure. Its largest value is at
-ss_cold_high (29.8 ps, a 73.1 ps aperture after CK1 less a 43.3 ps CK1 lead), and it is smallest at
-ff_hot_low (8.5 ps). The static trip point of the +50 mV comparator lies at 59.3 to 61.2 mV.
-
-The loop bench printed no margin at ss_cold_high on the cells of state A, because its held operating point
-fell back to ngspice's transient operating point with the supply at 0 V. The bench now holds the bias
-lines at their transient values for the operating point. On the cells of commit 68436d7 the held common
-modes at ss_cold_high are 0.601 V in all three stages with the CMFB nodes at 0.790 V, as in the switched
-run, and both margins are met.
-
-The ladder and clkgen figures were also made to fail, in copies of the tt_wcs run decks. With every
-ladder segment 100 times longer, the ladder bench printed ``kickback_mv = 43.1`` against the 0.1 mV row.
-With the clkgen transient cut to 67 ns, before the third fall of p1, it printed no value for gap12_ns.
-The first aperture run at tt_bcs, the gain run at ff_hot_low (see "Failures" below) and the loop run of state A
-at ss_cold_high are the refused cases of the other three benches.
+The offset sigma from five draws is itself uncertain by about a third, so it only shows that no crossing
+breaks the comparator. The five draws use the same seeds at every crossing, and their mean is 3.5, 7.6,
+5.9 and 4.1 mV (in the order of the table), against 8.8 to 11.4 mV with the shared-tail comparator of
+commit 68436d7. The sampling skew is largest at ss_cold_high (28.1 ps, an 85.3 ps aperture after CK1 less
+a 57.1 ps CK1 lead) and smallest at ff_hot_low (4.7 ps).
 
 Failures
 --------
 
-Sampling skew at tt_bcs
-  The aperture bench printed ``sample_skew_ps = nan``, because one decision of its searches was still at
-  mid-rail when its run ended at 18.5 ns, 0.69 ns after CK1 rose. A copy of the run deck that repeats the
-  four search steps nearest the trip and flip points shows that it was the first step of the static trip
-  search. Its input of 60.0 mV lies 0.23 mV under the 60.23 mV trip point, and at the end of the run v(a1q4)
-  less v(a1qb4) was still -0.362 V against the 0.6 V that counts as decided. It reached -1.200 V by 19 ns.
-  The two ramp steps nearest the flip point, 37.5 ps and 31.25 ps before the fall of P1E, had decided to
-  1.196 V or more by then. So the comparator is slow only for an overdrive a fortieth of the 10 mV at which
-  decision_ns is held (0.260 ns here), and the bisection's fixed first point happens to lie that close to
-  the trip point at this crossing (it lies 1.2 mV away at tt_wcs). This is a fault of the bench, not of the
-  comparator. The run is deterministic, so it gives the same result when it is repeated.
-
-  The aperture bench now stops its search runs 4.5 ns after CK1 rises and reads the decision there, which
-  also gave figures at ss_cold and ss_hot (sampling_skew.rst). Rerun at tt_bcs with ``python3
-  benches/crossed.py --bench aperture --corner tt_bcs``, it gives a skew of 5.8 ps (a 58.1 ps aperture
-  less a 52.3 ps CK1 lead) and decision_ns 0.259. That run used the cells of commit 503b069, with the
-  later gap buffers of kradc_clkgen, and with a trial of the stage-1 CMFB timing that was not kept.
-
 OTA gain at ff_hot_low
-  The gain bench still prints no figure on the cells of commit 68436d7, because the stage-1 residue spans
-  only -0.377 to +0.378 V against the +-0.38 V that the row asks for. Its least segment gain is 39.85 dB,
-  centred at -0.33 V, and 40.44 dB at +0.33 V, against 43.0 dB at mid-scale, so the segment at -0.33 V would
-  miss the 40 dB row even with the span met. The output common mode sits 44 to 60 mV above VCM at the
-  sampling instants. A DC copy of the stage-1 OTA, with its stage-1 parameters and the bias block at
-  ff_hot_low, shows the PMOS cascode of the rising output leaving saturation, as it did on the earlier
-  cells. At a common mode of 0.66 V and -0.377 V out, XM5 has 92 mV across it against a saturation voltage
-  of 167 mV (111 mV against 165 mV at -0.33 V), while at mid-scale with the common mode at VCM it has 327 mV
-  against 161 mV. The PMOS loads XM7 and XM9 sit at the edge even at mid-scale (153 mV against 150 mV), and
-  the tail XM0 is at 123 mV against 174 mV. At 1.08 V the PMOS stack has too little room above the 0.85 V
-  that the high output reaches, and the common mode 60 mV above VCM takes part of it.
+  The gain bench prints no figure, because the stage-1 residue spans only -0.377 to +0.378 V against the
+  +-0.38 V that it asks for. Within that span the least segment gain is 40.33 dB, centred at -0.33 V, and
+  40.76 dB at +0.33 V, against 43.06 dB at mid-scale, and the output common mode lies up to 50 mV above
+  VCM at the sampling instants. On the cells of commit 68436d7 the same run gave the same span and a least
+  segment of 39.85 dB. A DC copy of the stage-1 OTA at ff_hot_low on those cells showed the PMOS cascode
+  of the rising output leaving saturation (92 mV across XM5 against a saturation voltage of 167 mV at a
+  0.66 V common mode and -0.377 V out), with the PMOS loads at the edge even at mid-scale. At 1.08 V the
+  PMOS stack has too little room above the 0.85 V that the high output reaches, and the common mode above
+  VCM takes part of it. That copy was not rerun on the present cells.
 
-The diagnostic decks were scratch copies of the run folders, run with the run folder's .spiceinit and
-cells.spice beside them, and are not kept in the project:
+Stage-1 settling at ff_hot_low, tt_wcs and tt_bcs
+  The extracted core settles in 14.02, 11.37 and 12.39 ns against 11 ns, and meets the row only at
+  ss_cold_high (9.81 ns). The row is already unmet at the sign-off corners (11.87 ns at tt and 14.23 ns at
+  ss_hot), and these crossings add no worse case than ss_hot. The two tt crossings differ only in the
+  passives (rppd, MIM and HBT), and the kit's corner library makes the MIM capacitance 10% larger at wcs
+  and 10% smaller at bcs. The smaller caps settle 1.0 ns slower and leave the held stage-1 common mode
+  25 mV from VCM against 13 mV, which fits a feedback factor and a CMFB division that fall as the caps
+  shrink against the fixed device and wiring capacitance. No run separated the two.
 
-- ``ngspice -b aperture_tt_bcs.sp`` is the aperture run deck of tt_bcs with its searches replaced by the
-  four steps at 60.0 mV and 60.47 mV (static) and 37.5 ps and 31.25 ps before the fall of P1E (ramp at
-  the 60.23 mV trip point). Each runs to 20 ns and prints v(a1q4) less v(a1qb4) at 18.5, 19 and 20 ns.
-- ``ngspice -b ota_dc_ff.sp`` holds kradc_bias, the bench mirror and one kradc_ota with the stage-1
-  parameters (``size=2``, ``wpair=60u lpair=0.2u lcasn=0.5u``, amplify phase) at ff_hot_low. Both inputs
-  sit at VCMI, the outputs are forced to a common mode and residue, a DC sweep of the CMFB node finds zero
-  common-mode current, and the operating point prints vds, vdss and ids of the tail, the cascodes and the
-  loads. It runs at a common mode of 0.6 V with no residue, and at 0.66 V with -0.33 V and -0.377 V.
+Back-end gain error at ff_hot_low, tt_wcs and tt_bcs
+  backend_error_mv is 0.721, 0.438 and 0.511 mV against 0.38 mV, with stage-2 gains of 3.62, 3.78 and
+  3.73. The row is already unmet at the sign-off corners (0.465 mV at tt and 0.723 mV at ss_hot), and
+  ff_hot_low gives about the figure of ss_hot. Here too the bcs caps give the larger error.
+
+Each of the three rows is on the pending list at the sign-off corners, and the crossings are listed
+there under crossed_corners. The runs that missed a row are also the cases in which benches/crossed.py
+reported FAIL, so its verdict was seen to fail for the gain, back-end and core benches. The ladder, clkgen
+and bias figures were made to fail in copies of run decks on earlier cells (see "Earlier runs").
 
 Not run
 -------
 
-Every pair of the set has been run. The adc, startup and settle benches, which run the whole converter
-for 20 to 60 minutes each, are not part of the set and are not run at the crossings.
+The adc, startup and settle benches, which run the whole converter for 20 to 60 minutes each, are not
+part of the set and were not run at the crossings. Neither were the residue budget (a command bench that
+combines the comparator and OTA draws) or the correction logic's stream bench, which has no corners.
 
-Cell state
-----------
+Earlier runs
+------------
 
-Other cells changed while these runs were made. kradc_boot and kradc_calmux were split so that their plate
-devices moved into kradc_mdac1_core, a second start-up device (XMSUC) was added to kradc_bias, and
-kradc_ota took parameters for its input pair and NMOS cascodes, which kradc_mdac sets for the back end.
-Then the back end moved to a half-width input pair and 1 um NMOS cascodes, stage 1 to a 0.2 um pair, and
-the VCMI replicas of kradc_bias to the new pair density. Every run's log records ``git diff --stat --
-cells/`` at its start, and five states were used.
-
-.. list-table::
-   :header-rows: 1
-
-   * - State
-     - Cells against HEAD
-     - Runs
-   * - A
-     - kradc_boot, kradc_calmux and kradc_mdac1 changed, kradc_mdac1_core added (3 files changed, 14
-       insertions, 82 deletions)
-     - calmux, gain and loop at ss_cold_high
-   * - B
-     - as A, with XMSUC in kradc_bias (4 files changed, 29 insertions, 84 deletions)
-     - switch at every crossing, calmux and offset at the other three, gain at ff_hot_low, ladder at
-       ss_cold_high
-   * - C
-     - as B, with kradc_ota and kradc_mdac changed (6 files changed, 39 insertions, 89 deletions)
-     - clkgen at ss_cold_high and ff_hot_low, loop at ff_hot_low
-   * - D
-     - as C, with XMSUC now in HEAD (5 files changed, 34 insertions, 87 deletions)
-     - offset at ss_cold_high, bias at every crossing
-   * - E
-     - no change, HEAD at commit 68436d7 (sha1 of ``cells/*.spice`` add9ac232584)
-     - aperture, gain, loop, clkgen and bias at every crossing, ladder at ff_hot_low, tt_wcs and tt_bcs
-
-The gain, loop, clkgen and bias runs of states A to D were repeated in state E, because kradc_ota and
-kradc_bias changed after them. Their earlier figures are replaced in the table above. The switch, calmux,
-offset and ladder runs were not repeated. Each run folder holds the netlist of the cells that its bench
-placed (cells.spice), and kradc_boot, kradc_calmux, kradc_sw, kradc_ladder, kradc_cmp and kradc_clkgen in
-those runs are the same as in state E. The plate devices that the switch, calmux and ladder benches
-carried then are the devices that they now take from benches/plates.inc.
+The set was first run on the cells of commit 68436d7 and on four earlier states of the cells, without the
+back-end and core benches. Those runs found two faults. The aperture bench printed no skew at tt_bcs,
+because the first point of its static trip search lay 0.23 mV from the trip point, where the comparator
+had not decided when the run ended. The bench now stops its search runs 4.5 ns after CK1 rises and reads
+the decision there (see the note "Stage-1 sampling skew"). The loop bench printed no margin at
+ss_cold_high, because its held operating point fell back to ngspice's transient operating point with the
+supply at 0 V, and it now holds the bias lines at their transient values. In those runs the ladder bench
+printed ``kickback_mv = 43.1`` with every ladder segment 100 times longer, and the clkgen bench printed no
+gap with its transient cut before the third fall of p1, in copies of the tt_wcs run decks. Since then
+kradc_cmp has moved to a tail switch for each pair, kradc_clkgen to its later gap buffers and kradc_ota to
+its P2E port, and every figure of the table above replaces those runs.

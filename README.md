@@ -121,7 +121,7 @@ Other targets: `make corners` (the adc bench at every corner), `make mc` (three 
 `make bridge10ps` (the adc bench at tt with 10 ps bridge delays in place of 1 ns) and `make stages CORNER=tt` (one adc run
 decoded stage by stage with model/stages.py, doc/notes/stage_decoder.rst), `make layout` and
 `make layout-png` (the drawn core and its picture, doc/notes/mdac1_layout.rst) and `make crossed` (the
-block benches at the crossed corners, about five core-hours, doc/notes/crossed_corners.rst).
+block benches at the crossed corners, the drawn core's included, about four core-hours, doc/notes/crossed_corners.rst).
 
 ## Reference and signal inputs
 
