@@ -200,3 +200,10 @@ The clean-clone run of commit 2398a47, on the same cells and benches with no oth
 machine, took 62 minutes in all (3747 s), with 3708 s in the spec check of signoff/kradc.toml. Its seven
 adc runs took 1643 to 1708 s of analysis each, and every figure of the README's results table was the
 same as in the run of d9ff1fa.
+
+The clean-clone run of commit 00ec10f ran the same decks on the same cells, again with no other
+simulation on the machine, and took 87 minutes in all (5239 s), with 5193 s in the spec check of
+signoff/kradc.toml. Its seven adc runs took 2220 to 2320 s of analysis each (21093 timepoints at tt), and
+every figure of the README's results table was the same again. The time of a run on this machine has
+varied by more than a third between clean-clone runs of the same decks, and the slowest seen leaves
+13 minutes under the 100-minute bound.

@@ -69,8 +69,8 @@ That run ended SIGNOFF OPEN for kradc_mdac1_core and SIGNOFF FAIL for kradc, and
 spec rows failed only on the pending list of that commit, which had been written from a single adc run
 at tt: it listed convert, which the run met at every corner, and left out the gain row, which missed at
 ss_cold by 0.0013. Every other failed row was on the list. The list was corrected after the run. The
-clean-clone `.ci/run` of commit 2398a47, on the same cells and benches, gave every figure of the table
-again, ended SIGNOFF OPEN for both configurations and exited 0.
+clean-clone `.ci/run` of commits 2398a47 and 00ec10f, on the same cells and benches, gave every figure of
+the table again, ended SIGNOFF OPEN for both configurations and exited 0.
 
 Stage 1's CMFB now opens its Cs switches on the CMFB side on P2E, before stage 2's comparators latch
 (doc/notes/cmfb.rst), and each comparator pair has its own tail switch (doc/notes/residue_budget.rst).
@@ -82,9 +82,10 @@ The gain row holds the gain error that the calibration leaves. Its bound keeps t
 45 dB of SNDR in the plan's error budget at 0.85, and keeps the sine's peaks inside the code range with
 5% to spare at 1.05.
 
-The clean-clone CI run of 2398a47 took 62 minutes (3747 s) on this machine, with no other simulation
-beside it, under the 90-minute bound but well over the 30-minute aim (doc/notes/run_time.rst). Its seven
-adc runs took 27 to 28.5 minutes of analysis each, side by side.
+The clean-clone CI run of 00ec10f took 87 minutes (5239 s) on this machine, with no other simulation
+beside it, under the 100-minute bound of the plan but well over the 30-minute aim (doc/notes/run_time.rst).
+Its seven adc runs took 37 to 38.7 minutes of analysis each, side by side. It ran the same decks on the
+same cells as the run of 2398a47, which took 62 minutes, and gave every figure of the table again.
 
 After reset release the macro calibrates in 56 clocks. Hold RST_N low for at least 28 clocks after the
 supply is in range. That was the worst start-up of the first cut (24 clocks at ss_cold and ss_hot) plus
